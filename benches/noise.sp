@@ -1,0 +1,31 @@
+caebuf input-referred noise, unity-gain follower at 0.9 V
+.include ../spice/caebuf.spice
+.param vdd=1.8
+
+* supplies and reference current
+vdd vdd 0 {vdd}
+vbias bias_supply 0 {vdd}
+iref bias_supply iref 1u
+
+* enable and input
+ven en_source 0 {vdd}
+ren en_source en 1k
+vin in_source 0 dc 0.9 ac 1
+* noiseless so that the figure is the buffer's own noise, referred to INP
+rin in_source inp 1k noisy=0
+
+xdut vdd 0 inp out out en iref caebuf
+cload out 0 10p
+
+.control
+set num_threads=1
+noise v(out) vin lin 1 10k 10k
+setplot noise1
+let density = inoise_spectrum
+if density > 0
+  let en_nv = density*1e9
+  print en_nv
+end
+.endc
+
+.end

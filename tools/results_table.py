@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from caebuf.corners import worst  # noqa: E402
+
+BEGIN = "<!-- results: written by tools/results_table.py -->"
+END = "<!-- end of results -->"
+
+
+def read_rows(limits):
+    table = tomllib.loads(limits.read_text())
+    return table.get("spec", [])
+
+
+def read_values(values):
+    figures = {}
+    with values.open(newline="") as handle:
+        for record in csv.DictReader(handle):
+            if not record["value"]:
+                continue
+            figures.setdefault(record["row"], {})[record["where"]] = (float(record["value"]),
+                                                                      record["netlist"])
+    return figures
+
+
+def limit_text(row):
+    if "min" in row:
+        return f"at least {row['min']:g}"
+    if "max" in row:
+        return f"at most {row['max']:g}"
+    return "none"
+
+
+def table(rows, figures, run):
+    lines = ["| Row | Limit | Worst | Unit | Where | Source | Status |",
+             "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        sense = "min" if "min" in row else "max"
+        found = figures.get(row["name"])
+        if found and "min" not in row and "max" not in row:
+            raise SystemExit(f"row {row['name']} has figures but no limit to pick its worst by")
+        stretch = " (stretch)" if row.get("stretch") else ""
+        if not found:
+            lines.append(f"| {row['about']} | {limit_text(row)} | none | {row['unit']} | | | "
+                         f"not measured{stretch} |")
+            continue
+        where, value = worst({label: figure for label, (figure, _) in found.items()}, sense)
+        source = found[where][1]
+        met = value >= row["min"] if sense == "min" else value <= row["max"]
+        missing = ""
+        if "samples" in row and "sigma" not in row.get("statistic", "") \
+                and len(found) < row["samples"]:
+            met = False
+            missing = f", {row['samples'] - len(found)} of {row['samples']} samples unmeasured"
+        status = ("met" if met else "missed") + stretch + missing
+        lines.append(f"| {row['about']} | {limit_text(row)} | {value:.4g} | {row['unit']} | "
+                     f"{where} | {source} | {status} |")
+    lines.append("")
+    lines.append(f"Worst figure of each row over its corners and samples, from {run}.")
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--values", default="build/signoff/caebuf/spec/values.csv")
+    parser.add_argument("--limits", default="signoff/caebuf.limits.toml")
+    parser.add_argument("--run", default="`signoff run signoff/caebuf.toml`")
+    parser.add_argument("--readme", help="replace the results block of this file")
+    options = parser.parse_args()
+
+    text = table(read_rows(ROOT / options.limits), read_values(ROOT / options.values), options.run)
+    if not options.readme:
+        print(text)
+        return 0
+
+    path = ROOT / options.readme
+    readme = path.read_text()
+    pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
+    if not pattern.search(readme):
+        print(f"{path}: no results block", file=sys.stderr)
+        return 1
+    path.write_text(pattern.sub(lambda _: f"{BEGIN}\n{text}\n{END}", readme))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

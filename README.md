@@ -1,0 +1,78 @@
+# Caebuf
+
+Caebuf is a micropower rail-to-rail output buffer hard macro on SKY130 for the readout channel of a sensor chip. It drives the 10 pF sampling capacitor of an ADC at more than 1 MHz unity-gain bandwidth on less than 40 uA, and sleeps at leakage between frames. The circuit is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po, for 1.62 to 1.98 V and -40 to 85 C.
+
+A recycling folded-cascode input stage (NMOS pair in four halves, K = 3) drives a common-source class-AB output stage through a level-shifted floating class-AB control of the Monticelli type. Two Miller capacitors with nulling resistors, one to the first-stage node T and one to VGN, split the poles. A wide-swing cascode bias block derives every bias from a 1 uA reference current, and the power-down block clamps every bias, cascode and gate node to the rail that turns its devices off when EN is low, leaving OUT high-impedance.
+
+```
+        IREF                          EN
+          |                            |
+    +-----------+  VBN VBNC     +-------------+
+    | bias      |  VBP VBPC     | power-down  |--- clamps on bias, cascode
+    | caebuf_   |-------------->| caebuf_pd   |    and gate nodes
+    | bias      |               +-------------+
+    +-----------+
+          |
+INP --+-----------+   A, B    +-----------+  VGP  +-------------+
+      | RFC stage |---------->| class-AB  |------>| output      |--+-- OUT
+INN --+ caebuf_   |  T, VGN   | control   |  VGN  | caebuf_     |  |
+      | rfc       |<--------->| caebuf_   |------>| output      |  |
+      +-----------+           | classab   |       | Cc, Rz      |<-+
+                              +-----------+       +-------------+
+```
+
+In its application the buffer is an inverting gain of -1 around 0.9 V, with two 100 kohm res_high_po resistors and 10 pF on OUT.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | supply | 0 V |
+| INP, INN | input | non-inverting and inverting inputs, 0.9 V common mode in the application |
+| OUT | output | drives 10 pF and the 200 kohm feedback path, high-impedance when EN is low |
+| EN | input | enable, active high, CMOS levels of VDD |
+| IREF | input | 1 uA reference current into the macro, stopped by the system in sleep |
+
+## Results
+
+All figures below are from the schematic (estimated wire loads, junction areas on every device); no layout has been drawn yet. Rows that are not met are listed in signoff/pending with their reason.
+
+<!-- results: written by tools/results_table.py -->
+| Row | Limit | Worst | Unit | Where | Source | Status |
+|---|---|---|---|---|---|---|
+| Unity-gain bandwidth into 10 pF | at least 1 | 2.356 | MHz | ss_hot | schematic | met |
+| Phase margin into 10 pF | at least 55 | 62.9 | deg | ff_hot | schematic | met |
+| Settling to 0.1% of a 0.5 V step, gain -1, typical corner | at most 4 | 0.6931 | us | tt | schematic | met |
+| Settling to 0.1% of a 0.5 V step, gain -1 | at most 4 | 0.8584 | us | ss_hot | schematic | met |
+| Open-loop gain, outputs 0.15 V to VDD - 0.15 V, 100 kohm to mid-rail | at least 70 | 71.83 | dB | ss_hot | schematic | met |
+| Wake-up from EN to 0.1% settling | at most 10 | 1.142 | us | ss_hot | schematic | met |
+| Power-down supply current, EN low, reference stopped | at most 300 | 0.3157 | nA | ff_hot | schematic | met |
+| Quiescent supply current | at most 40 | 28.43 | uA | tt | schematic | met |
+| Model against transistors, 0.1% settling time of the 0.5 V step | at most 15 | none | % | | | not measured |
+| Settling to 0.1% of a 0.5 V step, every mismatch sample | at most 4 | none | us | | | not measured |
+| Phase margin into 10 pF, every mismatch sample | at least 55 | 63.54 | deg | tt sample 10 | schematic | met |
+| Quiescent supply current, every mismatch sample | at most 40 | 31.62 | uA | tt sample 9 | schematic | met |
+| Input offset sigma, untrimmed | at most 3 | 3.256 | mV | tt, sigma of 30 samples | schematic | missed (stretch) |
+| Input-referred noise at 10 kHz | at most 80 | 218.7 | nV/rtHz | tt | schematic | missed (stretch) |
+| Model: settling error at the end of a 5 us window over a frame, 10-bit LSB | none | none | LSB | | | not measured (stretch) |
+| Model: output noise integrated over the ADC band | none | none | uVrms | | | not measured (stretch) |
+
+Worst figure of each row over its corners and samples, from `signoff run signoff/caebuf.toml`.
+<!-- end of results -->
+
+## Use
+
+`make` runs the main benches (ac, step, aol, iq) at the typical corner and prints their figures. `make test` is the test command: it runs the pytest cases of the measurement code, then `signoff run signoff/caebuf.toml` over the five corners and the mismatch samples, then prints signoff/pending. `make doc/operating_points.md` rewrites the operating-point tables, and `make results` rewrites the table above from the last sign-off run.
+
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 and the sky130A kit under $PDK_ROOT. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+
+## Documents
+
+| File | Contents |
+|---|---|
+| doc/hand_calculations.md | first sizing of the RFC stage, the class-AB loops and the compensation |
+| doc/operating_points.md | headroom, idle current and saturation margins at the five corners, generated |
+| doc/design_review.rst | review findings with their fixes and the tests that cover them |
+| doc/failures.md | design failures met, with cause and fix |
+| doc/model.md | definitions for the behavioural model, not built yet |
