@@ -1,6 +1,6 @@
 # Hand calculations
 
-The first cut was sized by the equations below and then checked by operating-point and AC runs of the schematic in ngspice (runs named in each section). Device figures quoted from simulation are from the schematic at tt, 27 C, 1.8 V unless a corner is named.
+The first cut was sized by the equations below and then checked by operating-point and AC runs of the schematic in ngspice. Device figures quoted from simulation are from operating-point runs of the schematic in the unity-gain follower at tt, 27 C, 1.8 V, unless another run or corner is named.
 
 ## Recycling folded-cascode stage
 
@@ -15,7 +15,7 @@ The NMOS input pair is split into four halves of 1 uA each, so the tail current 
 | Unity-gain frequency | fu = Gm1 / (2 pi Cc) | Cc = 4 pF |
 | Slew rate | SR = K I_T / Cc | 3 V/us |
 
-A half of W 8 um and L 1 um at 1 uA sits in weak inversion. The operating point of the schematic gives gm_h = 23 uS (gm/I = 23 per volt) at tt and 20 uS at ss, 85 C. With K = 3, Gm1 = 92 uS and fu = 3.7 MHz against 4 pF. The follower loop of the ac bench crosses at 3.0 MHz, because the fold-node headroom leaves an effective mirror ratio of 2.7 rather than 3 (see below) and the doublet of the recycling path takes some gain near fu.
+A half of W 8 um and L 1 um at 1 uA sits in weak inversion. The operating point of the schematic gives gm_h = 23 uS (gm/I = 23 per volt) at tt and 20 uS at ss, 85 C. With K = 3, Gm1 = 92 uS and fu = 3.7 MHz against 4 pF. The follower loop of the ac bench crosses at 2.9 MHz at tt, because the fold-node headroom leaves an effective mirror ratio of 2.7 rather than 3 (see below) and the doublet of the recycling path takes some gain near fu.
 
 The mirror pole is gm(M3b) / (Cgg(M3b) + Cgg(M3a) + drain capacitance). At tt that is 15.6 uS over about 80 fF, or 31 MHz, ten times fu.
 
@@ -32,7 +32,7 @@ The translinear loops are
     VDD - Vsg(d1) + Vsg(Md') - Vsg(d2) = VDD - Vsg(MP) + Vsg(Md) - Vsg(MABP)
     Vgs(d3) + Vgs(d4) = Vgs(MN) + Vgs(MABN)
 
-With Md' at the current density of Md and d2 at that of MABP, Vsg(MP) = Vsg(d1), so the idle current of MP is ten times the 1 uA of d1. The NMOS loop gives the same for MN and d3. The schematic gives 13.3 uA at tt, 11.9 uA at ss, 85 C and 16.6 uA at ff, -40 C.
+With Md' at the current density of Md and d2 at that of MABP, Vsg(MP) = Vsg(d1), so the idle current of MP is ten times the 1 uA of d1. The NMOS loop gives the same for MN and d3. The operating-point table (doc/operating_points.md, schematic) gives 12.7 uA at tt, 11.3 uA at ss, 85 C and 15.4 uA at ff, -40 C.
 
 ## Output stage and compensation
 
@@ -43,7 +43,7 @@ With Md' at the current density of Md and d2 at that of MABP, Vsg(MP) = Vsg(d1),
 | Nulling resistor | Rz > 1 / gm_out = 1.9 kohm | 11 kohm |
 | Output pole | gm_out / (2 pi (CL + C1 + C1 CL / Cc)) | about 7 MHz |
 
-Each Miller branch is a 2 pF cap_mim_m3_1 (32 um by 31 um at 2 fF/um^2) in series with a res_high_po of W 0.69 um and L 24 um (325 ohm per square, about 11 kohm with its heads). A nulling resistor above 1/gm_out puts the zero in the left half-plane near p2. Sweeps of Rz over 1.9, 7.6, 11.4 and 19 kohm gave a phase margin of 51, 62, 69 and 80 degrees at tt in the follower loop; 11 kohm was kept because a larger value lifts fu more than the margin needs.
+Each Miller branch is a 2 pF cap_mim_m3_1 (32 um by 31 um at 2 fF/um^2) in series with a res_high_po of W 0.69 um and L 24 um (325 ohm per square, about 11 kohm with its heads). A nulling resistor above 1/gm_out puts the zero in the left half-plane near p2. AC runs of the follower loop at tt with L of 4, 8, 24 and 40 um (about 2, 4, 11 and 19 kohm) gave a phase margin of 51, 55, 69 and 80 degrees. L 24 um was kept because a larger value lifts fu more than the margin needs.
 
 ## Bias
 
@@ -51,12 +51,12 @@ Every current source is a multiple of one unit: nfet W 5 um, L 1 um at VBN, and 
 
 ## Supply current
 
-| Branch | Design | Schematic, tt |
-|---|---|---|
-| Bias (three branches) | 3 uA | 3 uA |
-| RFC stage | 8 uA | 8 uA |
-| Level shift, replica chain, NMOS stack | 6 uA | 6 uA |
-| Output idle | 12 uA | 13.3 uA |
-| Total | 29 uA | 30.4 uA |
+| Branch | Design |
+|---|---|
+| Bias (three branches) | 3 uA |
+| RFC stage | 8 uA |
+| Level shift, PMOS replica chain, NMOS stack | 6 uA |
+| Output idle | 12 uA |
+| Total | 29 uA |
 
-The schematic figures above come from operating-point runs of the follower at each corner on the first cut (spice/ at its first commit).
+The iq bench gives 28.4 uA at tt on the schematic (`signoff run signoff/caebuf.toml`, row iq).
