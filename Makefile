@@ -5,7 +5,7 @@ MAIN_BENCHES = ac step aol iq
 .PHONY: all test pytest signoff pending results
 
 all:
-	@for bench in $(MAIN_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	signoff sim $(CONFIG) $(MAIN_BENCHES) --corner tt --samples 0
 
 test: pytest
 	@status=0; signoff run $(CONFIG) || status=$$?; $(MAKE) --no-print-directory pending; exit $$status

@@ -19,7 +19,7 @@ First review
      - The long-channel threshold of pfet_01v8 is near -1.0 V. A classic floating class-AB control then puts VABP near 0 V at tt and below VSS at ss, -40 C, and the output column needs more than 1.62 V.
      - serious
      - Level-shifted control: a diode-connected PMOS Md carrying 2 uA places VGP one Vsg below T, and the VABP chain replicates MP, Md and MABP. The schematic holds VDD - V(T) at 0.23 V or more and V(VABP) at 0.24 V or more at the five corners.
-     - doc/operating_points.md (all five corners); rows iq, ugb, pm, aol, settle
+     - Operating points, Headroom (all five corners); rows iq, ugb, pm, aol, settle
    * - R2
      - Short PMOS devices in the translinear loop (L 0.15 um) differ from their replicas through drain-induced barrier lowering, which raises the idle current toward 40 uA.
      - serious
@@ -29,12 +29,12 @@ First review
      - A short MP at ff, 85 C leaves too little VDD - V(T) for the fold source and cascode above T, and the gain at OUT = 0.15 V falls below 70 dB.
      - serious
      - MP at L 0.5 um with the level shift of R1. VDD - V(T) is a checked item of the operating-point table.
-     - row aol at ff_hot (73.6 dB); doc/operating_points.md
+     - row aol at ff_hot (73.6 dB); Operating points, Headroom
    * - R4
      - Recycling mirrors in strong inversion at long L leave M1b and M2b without drain-source voltage at ss, -40 C, so the K path and the slew current collapse during a step.
      - serious
      - Mirrors near weak inversion at L 0.5 um. The drain-source voltage of M1b and M2b with the inputs at 0.65, 0.9 and 1.15 V is a checked item. It reads 0.0996 V for M2b at ss_cold with the inputs at 1.15 V, 0.4 mV short of 0.1 V, and is listed in signoff/pending.
-     - doc/operating_points.md; rows settle and ugb at ss_cold; pending row op_m2b_ss_cold
+     - Operating points, Headroom; rows settle and ugb at ss_cold; pending row op_m2b_ss_cold
    * - R5
      - The phase margin at ff, -40 C was estimated at 57 degrees, because the low capacitor corner raises fu and not the output pole.
      - serious
@@ -58,7 +58,7 @@ First review
    * - R9
      - The offset and noise stretch rows cannot close within the input capacitance and mirror-pole budgets.
      - minor
-     - Printed as unmet. The schematic gives 3.26 mV sigma and 219 nV/rtHz at tt. A least-squares fit of output offset against device thresholds over 120 seeded mismatch runs of the follower at tt (a scratch run, not kept in the project) puts 1.5 mV each on M3b and M4b, 0.8 to 0.9 mV each on M3a, M4a, M1b, M2b, M9 and M10, and 0.55 to 0.8 mV each on the level-shift source and sink and the two devices of the VBP reference.
+     - Printed as unmet. The schematic gives 3.26 mV sigma and 219 nV/rtHz at tt. A least-squares fit of output offset against device thresholds over 120 seeded mismatch runs of the follower at tt (a scratch run, not kept in the project) puts 1.5 mV each on M3b and M4b, 0.8 to 0.9 mV each on M3a, M4a, M1b, M2b, M9 and M10, and 0.55 to 0.8 mV each on the level-shift source and sink and the two devices of the VBP reference. A .noise run of the follower at tt with per-device contributions (also a scratch run) puts 37% of the noise power at 10 kHz on M1b and M2b, 24% on M9 and M10, 15% on the VBP reference device XMR2 and 10% on the level-shift sink, nearly all of it flicker noise.
      - stretch rows offset and noise
    * - R10
      - Every planted fault was aimed at the ac bench, while one must move a model figure and one must be in the layout.
@@ -92,7 +92,7 @@ Second review
      - The agreement figure of the model is not defined as a magnitude. With the transistors settling in 2.4 us and a model in 1.6 us, a signed figure reads -33% and passes the 15% limit.
      - serious
      - settle_error_pct is defined as the magnitude of the difference, the larger of the rising and falling steps, with a pytest case for a faster and a slower model. The model is not built yet.
-     - doc/model.md; pending rows model and caebuf:spec:model_agreement
+     - Behavioural model, Agreement with the transistors; pending rows model and caebuf:spec:model_agreement
 
 Found in the first sign-off run
 -------------------------------

@@ -32,7 +32,7 @@ The translinear loops are
     VDD - Vsg(d1) + Vsg(Md') - Vsg(d2) = VDD - Vsg(MP) + Vsg(Md) - Vsg(MABP)
     Vgs(d3) + Vgs(d4) = Vgs(MN) + Vgs(MABN)
 
-With Md' at the current density of Md and d2 at that of MABP, Vsg(MP) = Vsg(d1), so the idle current of MP is ten times the 1 uA of d1. The NMOS loop gives the same for MN and d3. The operating-point table (doc/operating_points.md, schematic) gives 12.7 uA at tt, 11.3 uA at ss, 85 C and 15.4 uA at ff, -40 C.
+With Md' at the current density of Md and d2 at that of MABP, Vsg(MP) = Vsg(d1), so the idle current of MP is ten times the 1 uA of d1. The NMOS loop gives the same for MN and d3. The operating-point tables (Operating points, schematic) gives 12.7 uA at tt, 11.3 uA at ss, 85 C and 15.4 uA at ff, -40 C.
 
 ## Output stage and compensation
 
