@@ -111,3 +111,53 @@ Found in the first sign-off run
      - serious
      - Not fixed in the first cut. The offset must come down, mainly in the recycling mirrors and the level-shift current sources, which trades against the mirror pole (a trial with twice the mirror and input-pair area and a longer bottom mirror lost 18 degrees of phase margin at tt). The rule is not relaxed.
      - row settle_mismatch, listed in signoff/pending
+
+Review of the first cut
+-----------------------
+
+The built circuit was read against the specification and the plan by a reviewer who had no part in it, with the departures from the plan named: Md and Md' with their body on their own source in their own n-well, the class-AB pair and its floating copy at 3/4 of their replicas, the bottom mirror at the density of d3, a resistor between IREF and VBN, and an output ratio of 10. The review simulated the schematic with scratch decks (ideal 100 kohm feedback resistors) at the five corners and at the low-supply crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - Systematic input offset of +2.3 mV at tt and +2.8 mV at ff, -40 C. The level-shift sink MLK has 0.86 V across it against about 0.57 V on its reference diode and takes 2.14 uA from VGP, while the cascoded source gives 1.96 uA into T. The difference of 0.18 uA is taken from the input stage.
+     - minor
+     - Not fixed in the first cut. A cascode on MLK with its gate on VBNC gave -1.1 mV at tt and -0.8 mV at ss, 85 C in a trial on a copy of the circuit. It needs VBNC at the class-AB block, which the block table of the plan does not give it, so it waits for the change of ports to be reviewed.
+     - stretch row offset; row settle_mismatch (F1)
+   * - C2
+     - The hand calculations gave the slew current as 12 uA and the slew rate as 3 V/us; the schematic slews at 1.65 to 1.8 V/us. The review put the cause down to a tail current split over both halves of the driven side. A transient run shows the b-half taking 3.7 to 3.9 uA as planned, with the K device limited to 8.4 to 9.1 uA by its shrinking drain-source voltage.
+     - minor
+     - Hand calculations corrected with the simulated figures and the cause. The settling rows keep a wide margin.
+     - rows settle, settle_tt and wake
+   * - C3
+     - Open-loop gain at the ends of the output range is lowest at ss, 85 C, 1.62 V with OUT at 1.47 V (72.0 dB in a scratch bench with its servo on INN, 71.8 dB in the aol bench).
+     - not a fault
+     - None. The aol bench steps its servo target every 50 mV up to VDD - 0.15 V at every corner.
+     - row aol
+   * - C4
+     - On wake-up at ss, -40 C the output first moves 0.25 V the wrong way (to 1.40 V) before it settles.
+     - minor
+     - None for now. No limit covers the excursion, and the output settles to 0.1% within 1.2 us.
+     - row wake
+   * - C5
+     - Md's drain-to-well junction when VGP rises above T as EN falls.
+     - not a fault
+     - None. VGP rises at most 0.21 V above T, so the junction stays off. The extra well capacitance on T is tens of fF against the 2 pF Miller capacitor (reasoned, not simulated).
+     - row wake
+   * - C6
+     - Idle current under mismatch with the class-AB pair at 3/4 of its replicas.
+     - not a fault
+     - None. 40 seeded samples at tt gave 9.5 to 21 uA of idle current and 25.9 to 36.0 uA of supply current.
+     - row iq_mismatch
+   * - C7
+     - The purpose of the resistor between IREF and VBN was not stated.
+     - minor
+     - Stated beside the device: it keeps the pin and the VBN net apart as the block's ports list them.
+     - none

@@ -2,7 +2,7 @@
 .subckt caebuf_bias VDD VSS IREF VBN VBNC VBP VBPC
 
 * nmos reference
-* about 1 kohm between the pin and VBN
+* keeps the pin and the VBN net apart as the block's ports list them, about 1 kohm, 1 mV at 1 uA
 XRIREF IREF VBN VSS sky130_fd_pr__res_high_po w=0.69 l=2
 * unit nmos source, W 5 L 1 per uA, near weak inversion for a low drain voltage
 XMR1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -25,3 +25,7 @@ Seen in the operating-point table (`make doc/operating_points.md`, schematic). W
 ## Mismatch samples outside the final-value rule
 
 Seen in the first `signoff run signoff/caebuf.toml`. Samples 5 and 9 of the step bench end 17.4 and 21.0 mV from the ideal 0.65 V, beyond the 13 mV that the 2% final-value rule of the settling measurement allows, so settle_mismatch has no figure. The input offset (3.26 mV sigma over 30 samples at tt, and 1.72 mV in the offset bench at tt without mismatch, largely from the 0.18 uA by which the level-shift sink exceeds its source in an operating-point run) appears twice over at the output of the gain -1 network, and the 1 kohm source resistance adds 2.5 mV. Not fixed in the first cut; the row stands in signoff/pending.
+
+## Systematic input offset from the level-shift current
+
+Found in the review of the first cut and confirmed in an operating-point run of the follower at tt (schematic). The level-shift sink MLK has 0.86 V across it while its reference diode has 0.57 V, so it takes 2.14 uA from VGP, and the cascoded source gives only 1.96 uA into T. The difference of 0.18 uA is supplied by the input stage, which gives +2.3 mV of offset at tt. Not fixed in the first cut. A cascode on MLK, gated by VBNC, brings the offset to about -1.1 mV, and needs VBNC at the class-AB block.

@@ -21,7 +21,11 @@ The mirror pole is gm(M3b) / (Cgg(M3b) + Cgg(M3a) + drain capacitance). At tt th
 
 ## Effective mirror ratio
 
-M3a runs with 0.13 to 0.19 V across it, while its diode M3b has about 0.9 V. Channel-length modulation at L 0.5 um makes the current ratio 2.7 instead of 3, so the cascode branch carries K_eff I_T / 4 - I_T / 4 = 1.45 uA rather than 2 uA. The class-AB pair and its floating copy in the summing branch are therefore drawn at 3/4 of their replicas d2 and d4, so that the pair runs at the replicas' current density, and the bottom mirror M9, M10 is drawn at the density of d3, so that node B sits at the level of VGN.
+M3a runs with 0.13 to 0.19 V across it, while its diode M3b has about 0.9 V. Channel-length modulation at L 0.5 um makes the current ratio 2.7 instead of 3. The b-halves also carry less than the a-halves (0.92 and 0.96 uA against 1.01 and 1.06 uA at tt), because their drains sit near 0.87 V rather than 1.56 V. The cascode branch therefore carries 2.7 x 0.92 - 1.06 = 1.45 uA rather than 2 uA. The class-AB pair and its floating copy in the summing branch are therefore drawn at 3/4 of their replicas d2 and d4, so that the pair runs at the replicas' current density, and the bottom mirror M9, M10 is drawn at the density of d3, so that node B sits at the level of VGN.
+
+## Slew
+
+In a full step the a-half of the driven side collapses its fold node (its current falls to about 70 nA at tt) and the b-half takes 3.7 to 3.9 uA of the 4 uA tail, as planned. The K device does not reach 12 uA, though. It gives 8.4 uA (rising output) and 9.1 uA (falling output) at tt, because its drain-source voltage shrinks as the cascode above it carries more current. Transient runs of the application step (scratch decks with the same circuit as the step bench) give a 20 to 80% slew rate of 1.7 to 1.8 V/us at tt and 1.45 V/us at ss, 85 C, against the 3 V/us of the hand equation. The settling rows keep a wide margin all the same.
 
 ## Level shift and class-AB loops
 
