@@ -33,7 +33,7 @@ First review
    * - R4
      - Recycling mirrors in strong inversion at long L leave M1b and M2b without drain-source voltage at ss, -40 C, so the K path and the slew current collapse during a step.
      - serious
-     - Mirrors near weak inversion at L 0.5 um. The drain-source voltage of M1b and M2b with the inputs at 0.65, 0.9 and 1.15 V is a checked item. It reads 0.0996 V for M2b at ss_cold with the inputs at 1.15 V, 0.4 mV short of 0.1 V, and is listed in signoff/pending.
+     - Mirrors near weak inversion at L 0.5 um. The drain-source voltage of M1b and M2b with the inputs at 0.65, 0.9 and 1.15 V is a checked item. At ss_cold it reads 0.081 V for M2b with INN at 1.15 V and INP at 0.9 V, the first instant of a step, and 0.0996 V with both inputs at 1.15 V. Both are listed in signoff/pending. The step at ss_cold still settles in 0.81 us.
      - Operating points, Headroom; rows settle and ugb at ss_cold; pending row op_m2b_ss_cold
    * - R5
      - The phase margin at ff, -40 C was estimated at 57 degrees, because the low capacitor corner raises fu and not the output pole.

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 from caebuf.rawfile import RawFileError, read_raw  # noqa: E402
 
 COMMON_MODES = (0.65, 0.9, 1.15)
+STEP_LEVELS = (0.65, 1.15)
 APPLICATION_LEVEL = 0.9
 STOP_TIME = 20e-6
 TIME_STEP = 20e-9
@@ -227,8 +228,10 @@ class Design:
         if not {device.kind for device in self.output_devices} == {"nfet", "pfet"}:
             raise OperatingPointError(f"{OUTPUT_BLOCK} needs both an nfet and a pfet")
 
-    def deck(self, corner, level, pdk, raw_name):
-        lines = [f"caebuf operating point, {corner.name}, INP and input at {level:g} V"]
+    def deck(self, corner, level, pdk, raw_name, step=False):
+        lines = [f"caebuf operating point, {corner.name}, "
+                 + (f"INN at {level:g} V, INP at {APPLICATION_LEVEL:g} V" if step
+                    else f"INP and input at {level:g} V")]
         lines += model_header(corner, pdk)
         lines += [f".include {path}" for path in self.includes]
         lines += [f".include {self.application}", ""]
@@ -238,11 +241,26 @@ class Design:
             "iref bias_supply iref 1u",
             "ven en_source 0 {vdd}",
             "ren en_source en 1k",
-            f"vref ref_source 0 {level:g}",
-            "rref ref_source vref 1k",
-            f"vsrc vsrc 0 {level:g}",
-            "rsrc vsrc input 1k",
-            "xapp input inn out vref application",
+        ]
+        if step:
+            # the first instant of a step: OUT has not moved yet, so INN sits at the input
+            # level while INP stays at rest, and the loop is open
+            lines += [
+                f"vref ref_source 0 {APPLICATION_LEVEL:g}",
+                "rref ref_source vref 1k",
+                f"vsrc vsrc 0 {level:g}",
+                "rsrc vsrc inn 1k",
+                "rload out vref 100k",
+            ]
+        else:
+            lines += [
+                f"vref ref_source 0 {level:g}",
+                "rref ref_source vref 1k",
+                f"vsrc vsrc 0 {level:g}",
+                "rsrc vsrc input 1k",
+                "xapp input inn out vref application",
+            ]
+        lines += [
             "xdut vdd 0 vref inn out en iref caebuf",
             "cload out 0 10p",
             "",
@@ -265,12 +283,12 @@ def final_value(raw, name, label):
     return float(values[-1])
 
 
-def simulate(design, corner, level, folder, pdk):
-    stem = f"inn_{level:g}".replace(".", "p")
+def simulate(design, corner, level, folder, pdk, step=False):
+    stem = ("step_" if step else "") + f"inn_{level:g}".replace(".", "p")
     raw_path = folder / f"{stem}.raw"
     raw_path.unlink(missing_ok=True)
-    (folder / f"{stem}.sp").write_text(design.deck(corner, level, pdk, raw_path.name))
-    label = f"{corner.name}, INN {level:g} V"
+    (folder / f"{stem}.sp").write_text(design.deck(corner, level, pdk, raw_path.name, step))
+    label = f"{corner.name}, INN {level:g} V" + (", open loop" if step else "")
 
     with open(folder / f"{stem}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, stdout=log,
@@ -314,7 +332,10 @@ def simulate(design, corner, level, folder, pdk):
 def run_corner(design, corner, build, pdk):
     folder = build / corner.name
     folder.mkdir(parents=True, exist_ok=True)
-    return {level: simulate(design, corner, level, folder, pdk) for level in COMMON_MODES}
+    results = {level: simulate(design, corner, level, folder, pdk) for level in COMMON_MODES}
+    for level in STEP_LEVELS:
+        results[("step", level)] = simulate(design, corner, level, folder, pdk, step=True)
+    return results
 
 
 def headroom(values, vdd):
@@ -402,6 +423,21 @@ def report(design, corners, results, version):
                 cells.append(flagged(volts(value, limit), fails))
             rows.append(f"| {level:g} | {label} | {limit:g} | " + " | ".join(cells) + " |")
 
+    # input stage at the first instant of a step
+    step_rows = []
+    for level in STEP_LEVELS:
+        for key in ("m1b", "m2b"):
+            label, limit = HEADROOM_LIMITS[key]
+            cells = []
+            for corner in corners:
+                value = headroom(results[corner.name][("step", level)], corner.vdd)[key]
+                fails = value < limit
+                if fails:
+                    failures.append(f"{label} is {volts(value, limit)} V at {corner.name}, "
+                                    f"INN at {level:g} V with INP at {APPLICATION_LEVEL:g} V")
+                cells.append(flagged(volts(value, limit), fails))
+            step_rows.append(f"| {level:g} | {label} | {limit:g} | " + " | ".join(cells) + " |")
+
     # idle current
     current_rows = []
     for kind in ("pfet", "nfet"):
@@ -458,6 +494,19 @@ def report(design, corners, results, version):
     out.append("| Level | Condition | Least " + head)
     out.append("|---|---|---" + rule)
     out += rows
+    out.append("")
+
+    out.append("## Input stage during a step")
+    out.append("")
+    out.append(
+        "At the first instant of a 0.5 V input step the output has not moved, so INN sits at the "
+        f"new input level while INP stays at {APPLICATION_LEVEL:g} V and the whole tail current "
+        "flows in one side of the pair. These runs hold INN at the level through 1 kohm with the "
+        "feedback network removed, and OUT rails against 100 kohm to the reference.")
+    out.append("")
+    out.append("| INN (V) | Condition | Least " + head)
+    out.append("|---|---|---" + rule)
+    out += step_rows
     out.append("")
 
     out.append("## Output idle current")

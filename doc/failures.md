@@ -20,7 +20,7 @@ Seen in the first AC run of the follower loop at tt, with a nulling resistor of 
 
 ## M2b drain headroom at ss, -40 C
 
-Seen in the operating-point table (`make doc/operating_points.md`, schematic). With both inputs at 1.15 V, V(P2) - V(S) of M2b is 0.0996 V at ss_cold against the 0.1 V it needs, and the tail device XMT is 7 mV out of saturation with both inputs at 0.65 V. The diode-connected recycling devices M3b and M4b have a source-gate voltage near 1.0 V at that corner, which leaves little room above the input pair's source. Not fixed in the first cut; both items stand in signoff/pending. Wider M3b and M4b lower that voltage, at the cost of the mirror pole.
+Seen in the operating-point table (`make doc/operating_points.md`, schematic). At ss_cold, V(P2) - V(S) of M2b is 0.081 V with INN at 1.15 V and INP at 0.9 V, the first instant of a step when the whole tail current flows in M2a and M2b, and 0.0996 V with both inputs at 1.15 V, against the 0.1 V it needs, and the tail device XMT is 7 mV out of saturation with both inputs at 0.65 V. The diode-connected recycling devices M3b and M4b have a source-gate voltage near 1.0 V at that corner, which leaves little room above the input pair's source. Not fixed in the first cut; both items stand in signoff/pending. Wider M3b and M4b lower that voltage, at the cost of the mirror pole.
 
 ## Mismatch samples outside the final-value rule
 

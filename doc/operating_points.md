@@ -14,9 +14,10 @@ The macro is simulated in its application, an inverting gain of -1 with two 100 
 
 ## Result
 
-2 conditions fail:
+3 conditions fail:
 
 - V(P2) - V(S), M2b is 0.0996 V at ss_cold, level 1.15 V
+- V(P2) - V(S), M2b is 0.081 V at ss_cold, INN at 1.15 V with INP at 0.9 V
 - XMT of caebuf_rfc is out of saturation by 7 mV at ss_cold, level 0.65 V
 
 ## Headroom
@@ -43,6 +44,17 @@ Voltages are in volts. The level is that of INP and the input source, and the V(
 | 1.15 | V(T) - V(VGN) | 0.15 | 0.910 | 0.723 | 0.794 | 1.072 | 1.005 |
 | 1.15 | V(P1) - V(S), M1b | 0.1 | 0.373 | 0.102 | 0.270 | 0.635 | 0.463 |
 | 1.15 | V(P2) - V(S), M2b | 0.1 | 0.371 | 0.0996 **fail** | 0.268 | 0.633 | 0.461 |
+
+## Input stage during a step
+
+At the first instant of a 0.5 V input step the output has not moved, so INN sits at the new input level while INP stays at 0.9 V and the whole tail current flows in one side of the pair. These runs hold INN at the level through 1 kohm with the feedback network removed, and OUT rails against 100 kohm to the reference.
+
+| INN (V) | Condition | Least | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|---|
+| 0.65 | V(P1) - V(S), M1b | 0.1 | 0.543 | 0.280 | 0.437 | 0.801 | 0.641 |
+| 0.65 | V(P2) - V(S), M2b | 0.1 | 0.881 | 0.630 | 0.755 | 1.123 | 0.996 |
+| 1.15 | V(P1) - V(S), M1b | 0.1 | 0.685 | 0.433 | 0.560 | 0.926 | 0.799 |
+| 1.15 | V(P2) - V(S), M2b | 0.1 | 0.342 | 0.081 **fail** | 0.236 | 0.601 | 0.441 |
 
 ## Output idle current
 
