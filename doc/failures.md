@@ -12,11 +12,11 @@ Seen in the same run. Node B, set by the diode of the bottom mirror, sat 40 mV b
 
 ## Cascode over the fold node in triode
 
-Seen in the corner run of the follower operating point after the first fix. With the PMOS cascode bias diode at L 2 um the fold nodes sat 0.23 V below VDD, and M6 had 25 to 60 mV across it at ss, 85 C and tt. The diode was shortened to L 1 um, which splits VDD - V(T) between the fold source (0.13 to 0.19 V) and the cascode (0.08 to 0.21 V) at the five corners.
+Seen in the corner run of the follower operating point after the first fix (schematic). With the PMOS cascode bias diode at L 2 um the fold nodes sat 0.18 to 0.28 V below VDD, and M6 had 25 to 64 mV across it at ss, 85 C, ss, -40 C and tt. The diode was shortened to L 1 um, which splits VDD - V(T) between the fold source (0.13 to 0.19 V) and the cascode (0.08 to 0.21 V) at the five corners.
 
 ## Phase margin at the limit
 
-Seen in the first AC run of the follower loop at tt, with a nulling resistor of 4 kohm: 55 degrees. The resistor was raised to about 11 kohm, which gave 69 degrees at tt and 63 degrees or more at the five corners.
+Seen in the first AC run of the follower loop at tt (schematic), with a nulling resistor of 4 kohm: 55 degrees. The resistor was raised to about 11 kohm, which gives 70.2 degrees at tt and 62.9 degrees or more at the five corners in `signoff run signoff/caebuf.toml`.
 
 ## M2b drain headroom at ss, -40 C
 
