@@ -6,7 +6,7 @@ caebuf wake-up from EN, output moving 0.5 V into 10 pF
 * supplies and reference current
 vdd vdd 0 {vdd}
 vbias bias_supply 0 {vdd}
-* the system starts the reference ahead of EN, so it already runs when EN rises
+* assumes the system starts the reference ahead of EN, so it already runs when EN rises
 iref bias_supply iref 1u
 
 * enable rises at 2 us with a 10 ns edge

@@ -360,6 +360,18 @@ def volts(value, limit):
     return text
 
 
+def condition_row(key, level, points, corners, failures, where):
+    label, limit = HEADROOM_LIMITS[key]
+    cells = []
+    for corner in corners:
+        value = headroom(points[corner.name], corner.vdd)[key]
+        fails = value < limit
+        if fails:
+            failures.append(f"{label} is {volts(value, limit)} V at {corner.name}, {where}")
+        cells.append(flagged(volts(value, limit), fails))
+    return f"| {level:g} | {label} | {limit:g} | " + " | ".join(cells) + " |"
+
+
 def device_name(device):
     return device.path.split(".", 2)[-1].upper()
 
@@ -412,31 +424,17 @@ def report(design, corners, results, version):
     for level in COMMON_MODES:
         cells = [f"{results[corner.name][level]['inn']:.3f}" for corner in corners]
         rows.append(f"| {level:g} | V(INN) | | " + " | ".join(cells) + " |")
-        for key, (label, limit) in HEADROOM_LIMITS.items():
-            cells = []
-            for corner in corners:
-                value = headroom(results[corner.name][level], corner.vdd)[key]
-                fails = value < limit
-                if fails:
-                    failures.append(f"{label} is {volts(value, limit)} V at {corner.name}, "
-                                    f"level {level:g} V")
-                cells.append(flagged(volts(value, limit), fails))
-            rows.append(f"| {level:g} | {label} | {limit:g} | " + " | ".join(cells) + " |")
+        points = {corner.name: results[corner.name][level] for corner in corners}
+        rows += [condition_row(key, level, points, corners, failures, f"level {level:g} V")
+                 for key in HEADROOM_LIMITS]
 
     # input stage at the first instant of a step
     step_rows = []
     for level in STEP_LEVELS:
-        for key in ("m1b", "m2b"):
-            label, limit = HEADROOM_LIMITS[key]
-            cells = []
-            for corner in corners:
-                value = headroom(results[corner.name][("step", level)], corner.vdd)[key]
-                fails = value < limit
-                if fails:
-                    failures.append(f"{label} is {volts(value, limit)} V at {corner.name}, "
-                                    f"INN at {level:g} V with INP at {APPLICATION_LEVEL:g} V")
-                cells.append(flagged(volts(value, limit), fails))
-            step_rows.append(f"| {level:g} | {label} | {limit:g} | " + " | ".join(cells) + " |")
+        points = {corner.name: results[corner.name][("step", level)] for corner in corners}
+        where = f"INN at {level:g} V with INP at {APPLICATION_LEVEL:g} V"
+        step_rows += [condition_row(key, level, points, corners, failures, where)
+                      for key in ("m1b", "m2b")]
 
     # idle current
     current_rows = []
