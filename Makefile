@@ -1,20 +1,39 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIG = signoff/caebuf.toml
+CORE_CONFIG = signoff/caebuf_core.toml
 MAIN_BENCHES = ac step aol iq
+LAYOUT_CELLS = caebuf_bias caebuf_rfc caebuf_classab caebuf_output
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all test pytest signoff pending results
+export PDK_ROOT
 
-all:
+.PHONY: all test pytest layout signoff pending results mismatch crossings
+
+all: layout
 	signoff sim $(CONFIG) $(MAIN_BENCHES) --corner tt --samples 0
 
-test: pytest
-	@status=0; signoff run $(CONFIG) || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+test: pytest layout
+	@status=0; \
+	for config in $(CONFIG) $(CORE_CONFIG); do signoff run $$config || status=$$?; done; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+# magic exits 0 on script errors, so the log is searched as well
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@if grep -q -i -E "^error|invalid command|can't read" build/layout/$*.log; then cat build/layout/$*.log; exit 1; fi
+	@test -s $@ || { cat build/layout/$*.log; echo "$@ was not written"; exit 1; }
+
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG)
 
 pending:
 	@echo "signoff/pending:"
@@ -22,6 +41,12 @@ pending:
 
 doc/operating_points.md: tools/operating_points.py caebuf/rawfile.py $(wildcard spice/*.spice) benches/application.spice signoff/caebuf.limits.toml
 	$(PYTHON) tools/operating_points.py --output $@
+
+mismatch: layout
+	$(PYTHON) tools/sweeps.py mismatch --output doc/mismatch.md
+
+crossings: layout
+	$(PYTHON) tools/sweeps.py crossings --output doc/crossings.md
 
 results:
 	$(PYTHON) tools/results_table.py --readme README.md

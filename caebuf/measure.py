@@ -59,7 +59,7 @@ def step_figures(raw, t_stop):
     for t_edge, t_start, t_end in zip(edges, starts, ends):
         y_start = float(np.interp(t_start, time, ideal))
         y_ideal = float(np.interp(t_end, time, ideal))
-        result = settling_time(time, out, t_edge, y_start, y_ideal, t_end)
+        result = settling_time(time, out, t_edge, y_start, y_ideal, t_end, t_before=t_start)
         times["rising" if y_ideal > y_start else "falling"].append(result)
 
     for direction, found in times.items():

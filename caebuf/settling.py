@@ -10,7 +10,7 @@ END_SLACK = 1e-9
 
 
 def settling_time(time, y, t_edge, y_start, y_ideal, t_stop,
-                  band=1e-3, final_tolerance=0.02, min_settled=1e-6):
+                  band=1e-3, final_tolerance=0.02, min_settled=1e-6, t_before=None):
     time = np.asarray(time, dtype=float)
     y = np.asarray(y, dtype=float)
 
@@ -25,7 +25,10 @@ def settling_time(time, y, t_edge, y_start, y_ideal, t_stop,
         raise SettlingError("record holds NaN or infinite samples")
     if time.size > 1 and np.any(np.diff(time) <= 0):
         raise SettlingError("time is not increasing")
-    for name, value in (("t_edge", t_edge), ("y_start", y_start), ("y_ideal", y_ideal),
+    if t_before is None:
+        t_before = t_edge
+    for name, value in (("t_edge", t_edge), ("t_before", t_before),
+                        ("y_start", y_start), ("y_ideal", y_ideal),
                         ("t_stop", t_stop), ("band", band),
                         ("final_tolerance", final_tolerance), ("min_settled", min_settled)):
         if not np.isfinite(value):
@@ -40,6 +43,10 @@ def settling_time(time, y, t_edge, y_start, y_ideal, t_stop,
     if not time[0] <= t_edge < t_stop:
         raise SettlingError(
             f"edge at {t_edge:.6g} s lies outside the record {time[0]:.6g} s to {t_stop:.6g} s")
+    if not time[0] <= t_before <= t_edge:
+        raise SettlingError(
+            f"level before the edge is taken at {t_before:.6g} s, outside {time[0]:.6g} s "
+            f"to the edge at {t_edge:.6g} s")
 
     # segment from the edge to the stop time
     inside = (time > t_edge) & (time < t_stop)
@@ -47,25 +54,26 @@ def settling_time(time, y, t_edge, y_start, y_ideal, t_stop,
     y_segment = np.interp(t_segment, time, y)
     final = y_segment[-1]
 
-    # middle crossing
+    # settled step
+    # the output's own step is judged, not its absolute level, so that a dc error (offset,
+    # source resistance) is not taken for a settling error while a short step still fails
+    y_before = float(np.interp(t_before, time, y))
+    settled_step = final - y_before
+    allowed = final_tolerance * abs(step)
+    if abs(settled_step - step) > allowed:
+        raise SettlingError(
+            f"final value {final:.6g} makes a step of {settled_step:.6g} from {y_before:.6g}, "
+            f"{abs(settled_step - step):.3g} from the ideal step {step:.6g}, more than the "
+            f"{allowed:.3g} allowed")
+
+    # start of the swing
     direction = np.sign(step)
-    middle = (y_start + y_ideal) / 2
+    middle = (y_before + final) / 2
     beyond = (y_segment - middle) * direction > 0
     if beyond[0]:
         raise SettlingError(
             f"output is already past the middle {middle:.6g} of its swing at the edge "
             f"({y_segment[0]:.6g} at {t_edge:.6g} s)")
-    if not np.any(beyond):
-        raise SettlingError(
-            f"output never crosses the middle {middle:.6g} of its swing from {y_start:.6g} "
-            f"to {y_ideal:.6g} after the edge at {t_edge:.6g} s")
-
-    # final value
-    allowed = final_tolerance * abs(y_ideal)
-    if abs(final - y_ideal) > allowed:
-        raise SettlingError(
-            f"final value {final:.6g} is {abs(final - y_ideal):.3g} from the ideal {y_ideal:.6g}, "
-            f"more than the {allowed:.3g} allowed")
 
     # last exit from the band
     half_width = band * abs(step)

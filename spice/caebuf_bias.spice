@@ -5,19 +5,26 @@
 * keeps the pin and the VBN net apart as the block's ports list them, about 1 kohm, 1 mV at 1 uA
 XRIREF IREF VBN VSS sky130_fd_pr__res_high_po w=0.69 l=2
 * unit nmos source, W 5 L 1 per uA, near weak inversion for a low drain voltage
-XMR1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMR1 NR1 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* one cascode unit at VBNC, so the reference sees the drain voltage of every cascoded sink
+XMR1C VBN VBNC NR1 VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * pmos reference
 * one nmos unit, 1 uA
-XMR2 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMR2 NR2 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMR2C VBP VBNC NR2 VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * unit pmos source, W 10 L 1 per uA
-XMR3 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMR3 NR3 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* one cascode unit at VBPC, as above for the cascoded pmos sources
+XMR3C VBP VBPC NR3 VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * nmos cascode gate
-* one pmos unit, 1 uA
-XMR4 VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* W/L 1/16 of the W 8 L 1 cascode per uA, leaves 0.1 to 0.14 V on the device below each cascode
-XMR5 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* copy of XMR7 at 1 uA, gate on VBPC rather than VBP so that no loop through the
+* VBP reference can hold every branch off
+XMR4 VBNC VBPC VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W/L 1/24 of the W 8 L 1 cascode per uA, leaves 0.1 V or more on the device below each
+* cascode in most mismatch samples
+XMR5 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pmos cascode gate
 * one nmos unit, 1 uA

@@ -1,35 +1,40 @@
 * caebuf_classab: level-shifted floating class-AB control
-.subckt caebuf_classab VDD VSS VBN VBP VBPC A B T VGP VGN VABP VABN
+.subckt caebuf_classab VDD VSS VBN VBNC VBP VBPC A B T VGP VGN VABP VABN
 
 * class-ab pair
-* 3/4 of d2 and d4, because the recycling mirror at K = 3 delivers about 1.45 uA, not 2 uA,
-* into the branch, and the pair must run at its replicas' density
-XMABP VGN VABP T VDD sky130_fd_pr__pfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 3/4 of d2 and d4, because the recycling mirror at K = 3 delivers about 1.3 uA, not 2 uA,
+* into the branch, and the pair must run near its replicas' density
+XMABP VGN VABP T VDD sky130_fd_pr__pfet_01v8 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMABN T VABN VGN VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * floating source
-* copy of the class-ab pair, holds A at T and B at VGN
-XMFP B VABP A VDD sky130_fd_pr__pfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMFN A VABN B VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* biased like the class-ab pair; B sits up to 37 mV below VGN when cold, so a copy of
+* MABN would take the whole branch and cut off the pmos, leaving A a slow node.
+* Half of MABN keeps a fifth of the branch or more in the pmos at every corner
+XMFN A VABN B VSS sky130_fd_pr__nfet_01v8 W=0.75 L=0.5 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+* 14/6 of MABP, so that the larger share holds A 10 to 60 mV under T
+XMFP B VABP A VDD sky130_fd_pr__pfet_01v8 W=14 L=0.5 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * level shift
 * 2 uA, L 0.15 for a small Vsg, body on its source in its own well to drop the body effect
-XMD VGP VGP T T sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMD VGP VGP T T sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 * two pmos units, 2 uA into T
 XMLS NLS VBP VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XMLSC T VBPC NLS VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
-* two nmos units, 2 uA out of VGP
-XMLK VGP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+* two nmos units, 2 uA out of VGP, cascoded so that its drain sits near the
+* other sinks' and its current matches the source's
+XMLKC VGP VBNC NLK VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XMLK NLK VBN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
 * pmos replica chain
 * two pmos units feed H
 XMH H VBP VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-* replica of MP at 1/10, sets the output idle current
-XD1 G1 G1 VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* replica of MP at 1/7, sets the output idle current near 13 uA
+XD1 G1 G1 VDD VDD sky130_fd_pr__pfet_01v8 W=14 L=0.5 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 * replica of Md at half width and half current
-XMDR G1 G1 H H sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDR G1 G1 H H sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * replica of MABP at 1 uA
-XD2 VABP VABP H VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD2 VABP VABP H VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * two nmos units out of G1, one out of VABP
 XMG1 G1 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 XMAP VABP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

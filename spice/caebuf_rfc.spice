@@ -6,19 +6,20 @@
 XMT S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 
 * input halves
-* 1 uA in 8 um^2, weak inversion, gm/I near 18 per volt
-XM1A F2 INP S VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XM1B P1 INP S VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XM2A F1 INN S VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XM2B P2 INN S VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* 1 uA in 16 um^2, weak inversion, four fingers each for the common-centroid array
+XM1A F2 INP S VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XM1B P1 INP S VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XM2A F1 INN S VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XM2B P2 INN S VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 
 * recycling mirrors
-* L 0.5 keeps the diode's Vsg low, so M1b and M2b keep their drain headroom at ss, -40 C
-XM3B P1 P1 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* W 8 a finger at L 0.35 keeps the diode's Vsg low, so M2b keeps 0.1 V at the first instant
+* of a step at ss, -40 C
+XM3B P1 P1 VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.35 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 * K = 3, three fingers of the diode's unit
-XM3A F1 P1 VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=3 ad=6.96 as=6.96 pd=49.74 ps=49.74
-XM4B P2 P2 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM4A F2 P2 VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=3 ad=6.96 as=6.96 pd=49.74 ps=49.74
+XM3A F1 P1 VDD VDD sky130_fd_pr__pfet_01v8 W=48 L=0.35 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
+XM4B P2 P2 VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.35 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XM4A F2 P2 VDD VDD sky130_fd_pr__pfet_01v8 W=48 L=0.35 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
 
 * folding cascodes
 * 2 uA idle, 12 uA in slew (K I_T)

@@ -28,7 +28,7 @@ def test_first_order_step(y_start, y_ideal):
 def test_late_edge_fails():
     time, y = first_order(0.65, 1.15)
     with pytest.raises(SettlingError, match="past the middle"):
-        settling_time(time, y, T_EDGE + TAU, 0.65, 1.15, T_STOP)
+        settling_time(time, y, T_EDGE + TAU, 0.65, 1.15, T_STOP, t_before=T_EDGE / 2)
 
 
 def test_early_edge_differs():
@@ -46,7 +46,7 @@ def test_swapped_levels_fail():
 def test_flat_record_fails():
     time = np.linspace(0, T_STOP, 1401)
     y = np.full_like(time, 0.65)
-    with pytest.raises(SettlingError, match="never crosses the middle"):
+    with pytest.raises(SettlingError, match="ideal step"):
         settling_time(time, y, T_EDGE, 0.65, 1.15, T_STOP)
 
 
@@ -54,6 +54,26 @@ def test_half_size_step_fails():
     time, y = first_order(0.65, 0.9)
     with pytest.raises(SettlingError):
         settling_time(time, y, T_EDGE, 0.65, 1.15, T_STOP)
+
+
+@pytest.mark.parametrize("y_start, y_ideal", [(0.65, 1.15), (1.15, 0.65)])
+def test_offset_output_settles(y_start, y_ideal):
+    offset = 0.03
+    time, y = first_order(y_start + offset, y_ideal + offset)
+    result = settling_time(time, y, T_EDGE, y_start, y_ideal, T_STOP, t_before=T_EDGE / 2)
+    assert result == pytest.approx(EXPECTED, rel=0.01)
+
+
+def test_half_size_step_with_offset_fails():
+    time, y = first_order(0.66, 0.91)
+    with pytest.raises(SettlingError, match="ideal step"):
+        settling_time(time, y, T_EDGE, 0.65, 1.15, T_STOP, t_before=T_EDGE / 2)
+
+
+def test_level_before_after_edge_fails():
+    time, y = first_order(0.65, 1.15)
+    with pytest.raises(SettlingError, match="level before the edge"):
+        settling_time(time, y, T_EDGE, 0.65, 1.15, T_STOP, t_before=T_EDGE + TAU)
 
 
 def test_short_final_value_fails():

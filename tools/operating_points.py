@@ -36,7 +36,9 @@ HEADROOM_LIMITS = {
     "t_vgn": ("V(T) - V(VGN)", 0.15),
     "m1b": ("V(P1) - V(S), M1b", 0.1),
     "m2b": ("V(P2) - V(S), M2b", 0.1),
+    "float_p": ("I(MFP) / I(MFP + MFN)", 0.2),
 }
+FLOATING_BLOCK = "caebuf_classab"
 
 
 class OperatingPointError(RuntimeError):
@@ -224,6 +226,12 @@ class Design:
             "p1": f"v(xdut.{rfc}.{half_1[0]})", "p2": f"v(xdut.{rfc}.{half_2[0]})",
             "s": f"v(xdut.{rfc}.{half_1[2]})",
         }
+        # the floating source, whose pmos must keep part of the branch current
+        floating = block_instance(self.subcircuits, FLOATING_BLOCK)
+        self.floating = (f"xdut.{floating}.xmfp", f"xdut.{floating}.xmfn")
+        paths = {device.path for device in self.devices}
+        if not set(self.floating) <= paths:
+            raise OperatingPointError(f"{FLOATING_BLOCK} has no XMFP and XMFN")
         self.output_devices = [device for device in self.devices if device.block == OUTPUT_BLOCK]
         if not {device.kind for device in self.output_devices} == {"nfet", "pfet"}:
             raise OperatingPointError(f"{OUTPUT_BLOCK} needs both an nfet and a pfet")
@@ -338,8 +346,10 @@ def run_corner(design, corner, build, pdk):
     return results
 
 
-def headroom(values, vdd):
+def headroom(values, vdd, floating):
+    pmos, nmos = (values[path]["id"] for path in floating)
     return {
+        "float_p": pmos / (pmos + nmos),
         "vdd_t": vdd - values["t"],
         "vabp": values["vabp"],
         "t_vgn": values["t"] - values["vgn"],
@@ -360,11 +370,11 @@ def volts(value, limit):
     return text
 
 
-def condition_row(key, level, points, corners, failures, where):
+def condition_row(key, level, points, corners, failures, where, floating):
     label, limit = HEADROOM_LIMITS[key]
     cells = []
     for corner in corners:
-        value = headroom(points[corner.name], corner.vdd)[key]
+        value = headroom(points[corner.name], corner.vdd, floating)[key]
         fails = value < limit
         if fails:
             failures.append(f"{label} is {volts(value, limit)} V at {corner.name}, {where}")
@@ -425,7 +435,8 @@ def report(design, corners, results, version):
         cells = [f"{results[corner.name][level]['inn']:.3f}" for corner in corners]
         rows.append(f"| {level:g} | V(INN) | | " + " | ".join(cells) + " |")
         points = {corner.name: results[corner.name][level] for corner in corners}
-        rows += [condition_row(key, level, points, corners, failures, f"level {level:g} V")
+        rows += [condition_row(key, level, points, corners, failures, f"level {level:g} V",
+                               design.floating)
                  for key in HEADROOM_LIMITS]
 
     # input stage at the first instant of a step
@@ -433,7 +444,8 @@ def report(design, corners, results, version):
     for level in STEP_LEVELS:
         points = {corner.name: results[corner.name][("step", level)] for corner in corners}
         where = f"INN at {level:g} V with INP at {APPLICATION_LEVEL:g} V"
-        step_rows += [condition_row(key, level, points, corners, failures, where)
+        step_rows += [condition_row(key, level, points, corners, failures, where,
+                                    design.floating)
                       for key in ("m1b", "m2b")]
 
     # idle current
@@ -450,9 +462,11 @@ def report(design, corners, results, version):
     # saturation
     saturation_rows = []
     other_levels = []
+    least_margins = []
     for device in design.devices:
         switch = device.block == SWITCH_BLOCK
         cells = []
+        margins = []
         for corner in corners:
             point = results[corner.name][APPLICATION_LEVEL][device.path]
             margin = point["vds"] - point["vdsat"]
@@ -461,17 +475,22 @@ def report(design, corners, results, version):
                 failures.append(f"{device_name(device)} of {device.block} is out of saturation by "
                                 f"{-1e3 * margin:.0f} mV at {corner.name}, level {APPLICATION_LEVEL:g} V")
             cells.append(flagged(f"{1e3 * margin:.0f}", fails))
+            margins.append(margin)
             for level in COMMON_MODES:
                 if level == APPLICATION_LEVEL or switch:
                     continue
                 other = results[corner.name][level][device.path]
                 other_margin = other["vds"] - other["vdsat"]
+                margins.append(other_margin)
                 if other_margin < 0:
                     other_levels.append((device, corner.name, level, other_margin))
                     failures.append(f"{device_name(device)} of {device.block} is out of saturation by "
                                     f"{-1e3 * other_margin:.0f} mV at {corner.name}, level {level:g} V")
+        least = "" if switch else f"{1e3 * min(margins):.0f}"
+        if not switch:
+            least_margins.append((min(margins), device))
         saturation_rows.append(f"| {device.block} | {device_name(device)} | {device.kind} | {device.width} / "
-                               f"{device.length} | " + " | ".join(cells) + " |")
+                               f"{device.length} | {least} | " + " | ".join(cells) + " |")
 
     out.append("## Result")
     out.append("")
@@ -482,14 +501,20 @@ def report(design, corners, results, version):
     else:
         out.append("Every headroom condition holds at every corner and level, and every amplifier "
                    "device is saturated.")
+    least, device = min(least_margins, key=lambda pair: pair[0])
+    out.append("")
+    out.append(f"The least saturation margin of an amplifier device over every corner and level is "
+               f"{1e3 * least:.0f} mV, in {device_name(device)} of {device.block}.")
     out.append("")
 
     out.append("## Headroom")
     out.append("")
     out.append("Voltages are in volts. The level is that of INP and the input source, and the "
-               "V(INN) row gives the voltage that INN reached at each corner.")
+               "V(INN) row gives the voltage that INN reached at each corner. I(MFP) / I(MFP + MFN) "
+               "is the share of the floating source's current that its pmos carries: below about "
+               "0.2 the pmos is near cut-off and node A becomes a slow pole of the recycling path.")
     out.append("")
-    out.append("| Level | Condition | Least " + head)
+    out.append("| Level | Condition | At least " + head)
     out.append("|---|---|---" + rule)
     out += rows
     out.append("")
@@ -502,7 +527,7 @@ def report(design, corners, results, version):
         "flows in one side of the pair. These runs hold INN at the level through 1 kohm with the "
         "feedback network removed, and OUT rails against 100 kohm to the reference.")
     out.append("")
-    out.append("| INN (V) | Condition | Least " + head)
+    out.append("| INN (V) | Condition | At least " + head)
     out.append("|---|---|---" + rule)
     out += step_rows
     out.append("")
@@ -524,12 +549,13 @@ def report(design, corners, results, version):
     out.append("")
     out.append(
         "The margin is |Vds| - |Vdsat| in mV, from [vds] and [vdsat] of each device's inner model, "
-        f"at the application's rest ({APPLICATION_LEVEL:g} V). A negative margin fails. The devices "
+        f"at the application's rest ({APPLICATION_LEVEL:g} V) at each corner, and the least over "
+        f"every corner and all three levels. A negative margin fails. The devices "
         f"of {SWITCH_BLOCK} are switches and logic, fully on or off in operation, and are listed "
         "without a flag.")
     out.append("")
-    out.append("| Block | Device | Type | W / L (um) " + head)
-    out.append("|---|---|---|---" + rule)
+    out.append("| Block | Device | Type | W / L (um) | Least " + head)
+    out.append("|---|---|---|---|---" + rule)
     out += saturation_rows
     out.append("")
     if other_levels:

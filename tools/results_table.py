@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from caebuf.corners import worst  # noqa: E402
+from caebuf.netlists import source as netlist_source  # noqa: E402
 
 BEGIN = "<!-- results: written by tools/results_table.py -->"
 END = "<!-- end of results -->"
@@ -20,14 +21,14 @@ def read_rows(limits):
     return table.get("spec", [])
 
 
-def read_values(values):
+def read_values(values, run):
     figures = {}
     with values.open(newline="") as handle:
         for record in csv.DictReader(handle):
             if not record["value"]:
                 continue
-            figures.setdefault(record["row"], {})[record["where"]] = (float(record["value"]),
-                                                                      record["netlist"])
+            figures.setdefault(record["row"], {})[record["where"]] = (
+                float(record["value"]), netlist_source(record["netlist"], run))
     return figures
 
 
@@ -76,7 +77,7 @@ def main():
     parser.add_argument("--readme", help="replace the results block of this file")
     options = parser.parse_args()
 
-    text = table(read_rows(ROOT / options.limits), read_values(ROOT / options.values), options.run)
+    text = table(read_rows(ROOT / options.limits), read_values(ROOT / options.values, (ROOT / options.values).parent.parent), options.run)
     if not options.readme:
         print(text)
         return 0

@@ -1,0 +1,3 @@
+* caebuf_pd
+.subckt caebuf_pd VDD VSS
+.ends caebuf_pd

@@ -1,0 +1,3 @@
+* caebuf_bias, written by hand with no layout
+.subckt caebuf_bias VDD VSS
+.ends caebuf_bias

@@ -1,0 +1,25 @@
+from pathlib import Path
+
+from caebuf.netlists import extracted_cells, source
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_extracted_cell_is_found():
+    assert extracted_cells(CASES / "run_extracted") == ["caebuf_rfc"]
+
+
+def test_schematic_cells_are_not_extracted():
+    assert extracted_cells(CASES / "run_schematic") == []
+
+
+def test_missing_folder_gives_no_cells(tmp_path):
+    assert extracted_cells(tmp_path) == []
+
+
+def test_run_with_extracted_cell_is_labelled_extracted_core():
+    assert source("schematic", CASES / "run_extracted") == "extracted core"
+
+
+def test_schematic_run_keeps_its_label():
+    assert source("schematic", CASES / "run_schematic") == "schematic"

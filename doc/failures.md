@@ -20,12 +20,43 @@ Seen in the first AC run of the follower loop at tt (schematic), with a nulling 
 
 ## M2b drain headroom at ss, -40 C
 
-Seen in the operating-point table (`make doc/operating_points.md`, schematic). At ss_cold, V(P2) - V(S) of M2b is 0.081 V with INN at 1.15 V and INP at 0.9 V, the first instant of a step when the whole tail current flows in M2a and M2b, and 0.0996 V with both inputs at 1.15 V, against the 0.1 V it needs, and the tail device XMT is 7 mV out of saturation with both inputs at 0.65 V. The diode-connected recycling devices M3b and M4b have a source-gate voltage near 1.0 V at that corner, which leaves little room above the input pair's source. Not fixed in the first cut; both items stand in signoff/pending. Wider M3b and M4b lower that voltage, at the cost of the mirror pole.
+Seen in the operating-point table (`make doc/operating_points.md`, schematic). At ss_cold, V(P2) - V(S) of M2b is 0.081 V with INN at 1.15 V and INP at 0.9 V, the first instant of a step when the whole tail current flows in M2a and M2b, and 0.0996 V with both inputs at 1.15 V, against the 0.1 V it needs, and the tail device XMT is 7 mV out of saturation with both inputs at 0.65 V. The diode-connected recycling devices M3b and M4b have a source-gate voltage near 1.0 V at that corner, which leaves little room above the input pair's source. Fixed in the second cut by the mirror sizes of the next entry.
 
 ## Mismatch samples outside the final-value rule
 
-Seen in the first `signoff run signoff/caebuf.toml`. Samples 5 and 9 of the step bench end 17.4 and 21.0 mV from the ideal 0.65 V, beyond the 13 mV that the 2% final-value rule of the settling measurement allows, so settle_mismatch has no figure. The input offset (3.26 mV sigma over 30 samples at tt, and 1.72 mV in the offset bench at tt without mismatch, largely from the 0.18 uA by which the level-shift sink exceeds its source in an operating-point run) appears twice over at the output of the gain -1 network, and the 1 kohm source resistance adds 2.5 mV. Not fixed in the first cut; the row stands in signoff/pending.
+Seen in the first `signoff run signoff/caebuf.toml`. Samples 5 and 9 of the step bench end 17.4 and 21.0 mV from the ideal 0.65 V, beyond the 13 mV that the 2% final-value rule of the settling measurement allows, so settle_mismatch has no figure. The input offset (3.26 mV sigma over 30 samples at tt, and 1.72 mV in the offset bench at tt without mismatch, largely from the 0.18 uA by which the level-shift sink exceeds its source in an operating-point run) appears twice over at the output of the gain -1 network, and the 1 kohm source resistance adds 2.5 mV. Both are DC errors, not settling. Fixed in the measurement: it now judges the output's own settled step (its final level less its level before the edge) against the ideal step within 2%, so that a half-size or missing step still fails. tests/test_settling.py holds a case of an output offset by 30 mV that settles, and a half-size step that fails.
 
 ## Systematic input offset from the level-shift current
 
-Found in the review of the first cut and confirmed in an operating-point run of the follower at tt (schematic). The level-shift sink MLK has 0.86 V across it while its reference diode has 0.57 V, so it takes 2.14 uA from VGP, and the cascoded source gives only 1.96 uA into T. The difference of 0.18 uA is supplied by the input stage, which gives +2.3 mV of offset at tt. Not fixed in the first cut. A cascode on MLK, gated by VBNC, brings the offset to about -1.1 mV, and needs VBNC at the class-AB block.
+Found in the review of the first cut and confirmed in an operating-point run of the follower at tt (schematic). The level-shift sink MLK has 0.86 V across it while its reference diode has 0.57 V, so it takes 2.14 uA from VGP, and the cascoded source gives only 1.96 uA into T. The difference of 0.18 uA is supplied by the input stage, which gives +2.3 mV of offset at tt. A cascode on MLK alone, gated by VBNC, moved the offset to -0.26 to -3.1 mV over the five corners, because the reference devices of caebuf_bias still saw other drain voltages than the cascoded sources they set. A cascode gated by VABN in place of VBNC failed, since VGP sits at 0.53 V at ss_cold. The fix cascodes MLK at VBNC (VBNC is now a port of caebuf_classab) and gives the three reference devices of caebuf_bias a cascode of their own (XMR1C, XMR2C at VBNC, XMR3C at VBPC). The offset bench without mismatch then reads -0.17 to +0.27 mV at the five corners (schematic, `signoff sim signoff/caebuf.toml offset` at each corner).
+
+## Recycling mirror sizes for the drain headroom of M2b
+
+The operating-point tool was run at the five corners (schematic, scratch runs of tools/operating_points.py) with the input halves and the recycling mirrors at several sizes. The figure is V(P2) - V(S) of M2b at ss_cold at the first instant of a step (INN at 1.15 V, INP at 0.9 V), against 0.1 V.
+
+| Input half W (um) | Mirror finger W (um) | Mirror L (um) | M2b at the step instant (V) | Other result |
+|---|---|---|---|---|
+| 8 | 8 | 0.5 | 0.081 | tail 7 mV out of saturation at the 0.65 V level |
+| 16 | 8 | 0.5 | 0.056 | tail saturated |
+| 16 | 16 | 0.5 | 0.089 | phase margin 59.1 degrees at ff_hot with 2 pF |
+| 16 | 8 | 0.35 | 0.094 | |
+| 16 | 8 (two and six fingers) | 0.35 | 0.128 | kept |
+| 16 | 8 | 0.25 | | XMFP and XMFN leave saturation |
+
+The kept sizes are input halves of W 16 um, L 1 um (four fingers) and mirrors of W 8 um a finger at L 0.35 um. Drain-induced barrier lowering at L 0.35 um lowers the effective mirror ratio to about 2.4, so the summing branch carries 1.31 uA at tt (0.97 uA at ff_cold, 1.53 uA at ss_hot), and the output idle current rose to 15.2 uA at tt and spread from 12.4 to 20.8 uA over the corners. The next entries deal with the margin and the current.
+
+## Phase margin of the worst mismatch sample at ff_hot
+
+Seen in `signoff sim signoff/caebuf.toml ac --corner ff_hot --samples 30` (schematic) with the new mirrors and 2 pF per Miller branch: 61.7 degrees nominal and 53.6 degrees in the worst sample (sigma 4.1 degrees). The spread comes from the idle current, which the translinear loops set exponentially from the mismatch of small devices. Lengthening the class-AB pair and its replicas to L 1 um (four times the area) gave 54.4 degrees and broke the VABP headroom at ss_cold, so it was dropped. The unity-gain frequency had margin to spare (2.58 MHz at ss_hot against 1 MHz), so each Miller capacitor was raised to 3 pF in two w 30 um, l 25 um plates. The same run gives 76.8 degrees nominal and 70.0 degrees in the worst sample, the slowest settling goes from 0.76 to 1.33 us at ss_hot, and doc/mismatch.md gives the figures at every corner on the extracted core.
+
+## All-off state of the cascoded bias
+
+Seen in the aol bench at ss_cold (schematic), which printed no figure. At the servo target of 0.9 V the operating point failed to converge and ngspice returned VBN at 124 V. With XMR2 cascoded at VBNC and VBNC made by a PMOS on VBP, the bias holds a second state with VBNC at VSS: XMR1C and XMR2C are off, VBP rises to VDD and turns off the PMOS that would lift VBNC. A reference of finite compliance then sits at VDD with no current, and the power-down clamps leave the block in exactly that state. The PMOS that feeds the VBNC diode (XMR4) was made a W 1 um, L 1 um copy of the VBPC diode with its gate on VBPC, which depends on VBN alone, so VBN at the rail now turns VBNC on. The aol bench then gives 85.9 dB or more at the five corners on the extracted core.
+
+## VABP below its sink's headroom at the crossings
+
+Seen in the first `make crossings` run (schematic): V(VABP) in the caebuf_classab bench was 0.075 V with ff devices at 1.62 V and -40 C, and 0.0996 V at sf, 1.62 V, -40 C, against the 0.1 V that its NMOS sink needs. VABP is VDD - Vsg(d1) + Vsg(Md') - Vsg(d2), and the short Md' (L 0.15 um) loses more of its Vsg at a fast PMOS corner than d1 and d2 at L 0.5 um. The class-AB pair, its floating copy and d2 were doubled in width (3/4 ratio kept), and Md and Md' halved (W 16 and 8 um), which raises Vsg(Md'). VABP is then 0.123 V or more at every crossing, and the least VDD - V(T) falls from 0.30 to 0.26 V at ss_cold, with 51 mV of saturation margin left on the fold cascode XM5.
+
+## Supply current of the worst mismatch sample
+
+Seen in the first `make mismatch` run on the extracted core: 39.1 uA of supply current in the worst of 30 samples at tt, 0.9 uA under the limit, with the idle current at 15 uA nominal. The replica d1 was widened from 10 to 14 um, which sets the output idle current near 13 uA at tt (ratio 7 to MP) and the nominal supply current at 29.3 uA, for 1.4 degrees less phase margin at ff_cold. doc/mismatch.md gives the spread that remains.

@@ -14,36 +14,37 @@ The macro is simulated in its application, an inverting gain of -1 with two 100 
 
 ## Result
 
-3 conditions fail:
+Every headroom condition holds at every corner and level, and every amplifier device is saturated.
 
-- V(P2) - V(S), M2b is 0.0996 V at ss_cold, level 1.15 V
-- V(P2) - V(S), M2b is 0.081 V at ss_cold, INN at 1.15 V with INP at 0.9 V
-- XMT of caebuf_rfc is out of saturation by 7 mV at ss_cold, level 0.65 V
+The least saturation margin of an amplifier device over every corner and level is 5 mV, in XMT of caebuf_rfc.
 
 ## Headroom
 
-Voltages are in volts. The level is that of INP and the input source, and the V(INN) row gives the voltage that INN reached at each corner.
+Voltages are in volts. The level is that of INP and the input source, and the V(INN) row gives the voltage that INN reached at each corner. I(MFP) / I(MFP + MFN) is the share of the floating source's current that its pmos carries: below about 0.2 the pmos is near cut-off and node A becomes a slow pole of the recycling path.
 
-| Level | Condition | Least | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+| Level | Condition | At least | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| 0.65 | V(INN) | | 0.652 | 0.653 | 0.652 | 0.652 | 0.652 |
-| 0.65 | VDD - V(T) | 0.2 | 0.301 | 0.242 | 0.267 | 0.377 | 0.344 |
-| 0.65 | V(VABP) | 0.1 | 0.474 | 0.240 | 0.416 | 0.681 | 0.506 |
-| 0.65 | V(T) - V(VGN) | 0.15 | 0.901 | 0.705 | 0.786 | 1.065 | 0.994 |
-| 0.65 | V(P1) - V(S), M1b | 0.1 | 0.787 | 0.516 | 0.684 | 1.050 | 0.877 |
-| 0.65 | V(P2) - V(S), M2b | 0.1 | 0.785 | 0.513 | 0.681 | 1.048 | 0.875 |
-| 0.9 | V(INN) | | 0.902 | 0.902 | 0.902 | 0.902 | 0.902 |
-| 0.9 | VDD - V(T) | 0.2 | 0.299 | 0.233 | 0.266 | 0.376 | 0.341 |
-| 0.9 | V(VABP) | 0.1 | 0.474 | 0.240 | 0.416 | 0.681 | 0.506 |
-| 0.9 | V(T) - V(VGN) | 0.15 | 0.908 | 0.725 | 0.792 | 1.070 | 1.003 |
-| 0.9 | V(P1) - V(S), M1b | 0.1 | 0.581 | 0.308 | 0.478 | 0.844 | 0.671 |
-| 0.9 | V(P2) - V(S), M2b | 0.1 | 0.579 | 0.306 | 0.476 | 0.842 | 0.669 |
-| 1.15 | V(INN) | | 1.152 | 1.152 | 1.152 | 1.151 | 1.152 |
-| 1.15 | VDD - V(T) | 0.2 | 0.300 | 0.235 | 0.267 | 0.377 | 0.342 |
-| 1.15 | V(VABP) | 0.1 | 0.474 | 0.240 | 0.416 | 0.681 | 0.506 |
-| 1.15 | V(T) - V(VGN) | 0.15 | 0.910 | 0.723 | 0.794 | 1.072 | 1.005 |
-| 1.15 | V(P1) - V(S), M1b | 0.1 | 0.373 | 0.102 | 0.270 | 0.635 | 0.463 |
-| 1.15 | V(P2) - V(S), M2b | 0.1 | 0.371 | 0.0996 **fail** | 0.268 | 0.633 | 0.461 |
+| 0.65 | V(INN) | | 0.650 | 0.650 | 0.650 | 0.650 | 0.650 |
+| 0.65 | VDD - V(T) | 0.2 | 0.336 | 0.266 | 0.303 | 0.420 | 0.378 |
+| 0.65 | V(VABP) | 0.1 | 0.457 | 0.233 | 0.406 | 0.654 | 0.483 |
+| 0.65 | V(T) - V(VGN) | 0.15 | 0.867 | 0.682 | 0.755 | 1.025 | 0.957 |
+| 0.65 | V(P1) - V(S), M1b | 0.1 | 0.855 | 0.566 | 0.754 | 1.128 | 0.936 |
+| 0.65 | V(P2) - V(S), M2b | 0.1 | 0.855 | 0.565 | 0.754 | 1.128 | 0.936 |
+| 0.65 | I(MFP) / I(MFP + MFN) | 0.2 | 0.648 | 0.407 | 0.775 | 0.705 | 0.250 |
+| 0.9 | V(INN) | | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
+| 0.9 | VDD - V(T) | 0.2 | 0.336 | 0.262 | 0.303 | 0.420 | 0.377 |
+| 0.9 | V(VABP) | 0.1 | 0.457 | 0.233 | 0.406 | 0.654 | 0.483 |
+| 0.9 | V(T) - V(VGN) | 0.15 | 0.872 | 0.692 | 0.759 | 1.028 | 0.962 |
+| 0.9 | V(P1) - V(S), M1b | 0.1 | 0.649 | 0.359 | 0.549 | 0.922 | 0.730 |
+| 0.9 | V(P2) - V(S), M2b | 0.1 | 0.649 | 0.359 | 0.549 | 0.923 | 0.730 |
+| 0.9 | I(MFP) / I(MFP + MFN) | 0.2 | 0.687 | 0.566 | 0.796 | 0.729 | 0.361 |
+| 1.15 | V(INN) | | 1.150 | 1.150 | 1.150 | 1.150 | 1.150 |
+| 1.15 | VDD - V(T) | 0.2 | 0.336 | 0.264 | 0.304 | 0.421 | 0.378 |
+| 1.15 | V(VABP) | 0.1 | 0.457 | 0.233 | 0.406 | 0.654 | 0.483 |
+| 1.15 | V(T) - V(VGN) | 0.15 | 0.874 | 0.692 | 0.761 | 1.031 | 0.964 |
+| 1.15 | V(P1) - V(S), M1b | 0.1 | 0.440 | 0.152 | 0.341 | 0.714 | 0.521 |
+| 1.15 | V(P2) - V(S), M2b | 0.1 | 0.440 | 0.151 | 0.341 | 0.714 | 0.521 |
+| 1.15 | I(MFP) / I(MFP + MFN) | 0.2 | 0.702 | 0.562 | 0.804 | 0.743 | 0.394 |
 
 ## Input stage during a step
 
@@ -51,10 +52,10 @@ At the first instant of a 0.5 V input step the output has not moved, so INN sits
 
 | INN (V) | Condition | Least | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| 0.65 | V(P1) - V(S), M1b | 0.1 | 0.543 | 0.280 | 0.437 | 0.801 | 0.641 |
-| 0.65 | V(P2) - V(S), M2b | 0.1 | 0.881 | 0.630 | 0.755 | 1.123 | 0.996 |
-| 1.15 | V(P1) - V(S), M1b | 0.1 | 0.685 | 0.433 | 0.560 | 0.926 | 0.799 |
-| 1.15 | V(P2) - V(S), M2b | 0.1 | 0.342 | 0.081 **fail** | 0.236 | 0.601 | 0.441 |
+| 0.65 | V(P1) - V(S), M1b | 0.1 | 0.609 | 0.329 | 0.509 | 0.880 | 0.697 |
+| 0.65 | V(P2) - V(S), M2b | 0.1 | 0.944 | 0.683 | 0.819 | 1.195 | 1.057 |
+| 1.15 | V(P1) - V(S), M1b | 0.1 | 0.747 | 0.487 | 0.624 | 0.998 | 0.860 |
+| 1.15 | V(P2) - V(S), M2b | 0.1 | 0.408 | 0.128 | 0.307 | 0.680 | 0.498 |
 
 ## Output idle current
 
@@ -62,74 +63,74 @@ The idle current is the drain current of the output devices of caebuf_output, re
 
 | Current | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| Drain current of XMP | 12.72 | 12.80 | 11.27 | 12.81 | 15.44 |
-| Drain current of XMN | 12.70 | 12.79 | 11.25 | 12.80 | 15.42 |
-| VDD pin current | 28.43 | 27.44 | 27.31 | 29.22 | 30.58 |
+| Drain current of XMP | 12.57 | 13.72 | 10.44 | 12.23 | 17.20 |
+| Drain current of XMN | 12.57 | 13.72 | 10.43 | 12.23 | 17.20 |
+| VDD pin current | 28.96 | 29.38 | 27.13 | 29.09 | 33.09 |
 
 ## Saturation margins
 
-The margin is |Vds| - |Vdsat| in mV, from [vds] and [vdsat] of each device's inner model, at the application's rest (0.9 V). A negative margin fails. The devices of caebuf_pd are switches and logic, fully on or off in operation, and are listed without a flag.
+The margin is |Vds| - |Vdsat| in mV, from [vds] and [vdsat] of each device's inner model, at the application's rest (0.9 V) at each corner, and the least over every corner and all three levels. A negative margin fails. The devices of caebuf_pd are switches and logic, fully on or off in operation, and are listed without a flag.
 
-| Block | Device | Type | W / L (um) | tt | ss_cold | ss_hot | ff_hot | ff_cold |
-|---|---|---|---|---|---|---|---|---|
-| caebuf_bias | XMR1 | nfet | 5 / 1 | 518 | 595 | 484 | 451 | 562 |
-| caebuf_bias | XMR2 | nfet | 5 / 1 | 737 | 440 | 637 | 1020 | 822 |
-| caebuf_bias | XMR3 | pfet | 10 / 1 | 936 | 1078 | 836 | 813 | 1055 |
-| caebuf_bias | XMR4 | pfet | 10 / 1 | 1036 | 813 | 855 | 1257 | 1211 |
-| caebuf_bias | XMR5 | nfet | 1 / 2 | 561 | 643 | 531 | 492 | 605 |
-| caebuf_bias | XMR6 | nfet | 5 / 1 | 644 | 366 | 525 | 914 | 752 |
-| caebuf_bias | XMR7 | pfet | 1 / 1 | 925 | 1062 | 829 | 807 | 1037 |
-| caebuf_rfc | XMT | nfet | 20 / 1 | 233 | 187 | 242 | 273 | 218 |
-| caebuf_rfc | XM1A | nfet | 8 / 1 | 1291 | 1216 | 1063 | 1384 | 1539 |
-| caebuf_rfc | XM1B | nfet | 8 / 1 | 528 | 267 | 414 | 781 | 631 |
-| caebuf_rfc | XM2A | nfet | 8 / 1 | 1286 | 1210 | 1059 | 1380 | 1534 |
-| caebuf_rfc | XM2B | nfet | 8 / 1 | 526 | 264 | 412 | 779 | 628 |
-| caebuf_rfc | XM3B | pfet | 8 / 0.5 | 868 | 1029 | 762 | 727 | 997 |
-| caebuf_rfc | XM3A | pfet | 24 / 0.5 | 110 | 86 | 117 | 128 | 94 |
-| caebuf_rfc | XM4B | pfet | 8 / 0.5 | 870 | 1031 | 764 | 729 | 998 |
-| caebuf_rfc | XM4A | pfet | 24 / 0.5 | 106 | 80 | 114 | 125 | 88 |
-| caebuf_rfc | XM5 | pfet | 32 / 0.5 | 79 | 65 | 9 | 119 | 191 |
-| caebuf_rfc | XM6 | pfet | 32 / 0.5 | 78 | 59 | 17 | 119 | 160 |
-| caebuf_rfc | XM7 | nfet | 16 / 1 | 409 | 491 | 364 | 337 | 463 |
-| caebuf_rfc | XM8 | nfet | 16 / 1 | 413 | 500 | 359 | 339 | 480 |
-| caebuf_rfc | XM9 | nfet | 6 / 0.5 | 77 | 84 | 79 | 72 | 79 |
-| caebuf_rfc | XM10 | nfet | 6 / 0.5 | 78 | 84 | 79 | 72 | 79 |
-| caebuf_classab | XMABP | pfet | 3 / 0.5 | 830 | 661 | 701 | 982 | 942 |
-| caebuf_classab | XMABN | nfet | 1.5 / 0.5 | 847 | 678 | 718 | 996 | 957 |
-| caebuf_classab | XMFP | pfet | 3 / 0.5 | 832 | 665 | 698 | 983 | 938 |
-| caebuf_classab | XMFN | nfet | 1.5 / 0.5 | 845 | 674 | 720 | 995 | 934 |
-| caebuf_classab | XMD | pfet | 8 / 0.15 | 579 | 810 | 497 | 357 | 677 |
-| caebuf_classab | XMLS | pfet | 20 / 1 | 83 | 60 | 96 | 101 | 62 |
-| caebuf_classab | XMLSC | pfet | 32 / 0.5 | 89 | 69 | 24 | 130 | 174 |
-| caebuf_classab | XMLK | nfet | 10 / 1 | 804 | 483 | 720 | 1109 | 869 |
-| caebuf_classab | XMH | pfet | 20 / 1 | 220 | 165 | 184 | 287 | 266 |
-| caebuf_classab | XD1 | pfet | 10 / 0.5 | 868 | 1031 | 761 | 726 | 999 |
-| caebuf_classab | XMDR | pfet | 4 / 0.15 | 578 | 809 | 495 | 356 | 676 |
-| caebuf_classab | XD2 | pfet | 4 / 0.5 | 957 | 1092 | 850 | 842 | 1084 |
-| caebuf_classab | XMG1 | nfet | 10 / 1 | 814 | 494 | 723 | 1118 | 886 |
-| caebuf_classab | XMAP | nfet | 5 / 1 | 418 | 195 | 350 | 616 | 461 |
-| caebuf_classab | XMAN | pfet | 10 / 1 | 406 | 96 | 264 | 698 | 526 |
-| caebuf_classab | XD4 | nfet | 2 / 0.5 | 675 | 764 | 640 | 599 | 724 |
-| caebuf_classab | XD3 | nfet | 4 / 0.5 | 533 | 612 | 497 | 464 | 581 |
-| caebuf_output | XMP | pfet | 100 / 0.5 | 833 | 662 | 645 | 1005 | 1021 |
-| caebuf_output | XMN | nfet | 40 / 0.5 | 849 | 862 | 841 | 839 | 860 |
-| caebuf_pd | XMEN1N | nfet | 0.42 / 0.5 | -688 | -497 | -687 | -878 | -629 |
-| caebuf_pd | XMEN1P | pfet | 2 / 0.5 | 1757 | 1587 | 1569 | 1929 | 1946 |
-| caebuf_pd | XMEN2N | nfet | 0.42 / 0.5 | 1759 | 1589 | 1572 | 1931 | 1948 |
-| caebuf_pd | XMEN2P | pfet | 1 / 0.5 | -774 | -504 | -700 | -1034 | -829 |
-| caebuf_pd | XMCBN | nfet | 1 / 0.5 | 534 | 608 | 502 | 469 | 576 |
-| caebuf_pd | XMCBNC | nfet | 0.42 / 0.5 | 652 | 718 | 636 | 593 | 678 |
-| caebuf_pd | XMCABN | nfet | 0.42 / 0.5 | 1283 | 1435 | 1227 | 1152 | 1364 |
-| caebuf_pd | XMCGN | nfet | 0.42 / 0.5 | 552 | 631 | 513 | 485 | 605 |
-| caebuf_pd | XMCB | nfet | 0.42 / 0.5 | 548 | 622 | 519 | 483 | 587 |
-| caebuf_pd | XMCBP | pfet | 0.42 / 0.5 | 964 | 1103 | 866 | 842 | 1080 |
-| caebuf_pd | XMCBPC | pfet | 0.42 / 0.5 | 1057 | 1176 | 978 | 949 | 1150 |
-| caebuf_pd | XMCABP | pfet | 0.42 / 0.5 | 1283 | 1347 | 1153 | 1247 | 1441 |
-| caebuf_pd | XMCT | pfet | 0.42 / 0.5 | 256 | 200 | 215 | 325 | 307 |
-| caebuf_pd | XMCGP | pfet | 0.42 / 0.5 | 897 | 1059 | 783 | 754 | 1034 |
+| Block | Device | Type | W / L (um) | Least | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|---|---|---|
+| caebuf_bias | XMR1 | nfet | 5 / 1 | 76 | 84 | 82 | 94 | 86 | 76 |
+| caebuf_bias | XMR1C | nfet | 8 / 1 | 304 | 382 | 474 | 328 | 304 | 447 |
+| caebuf_bias | XMR2 | nfet | 5 / 1 | 77 | 85 | 81 | 95 | 89 | 77 |
+| caebuf_bias | XMR2C | nfet | 8 / 1 | 310 | 595 | 310 | 475 | 869 | 700 |
+| caebuf_bias | XMR3 | pfet | 10 / 1 | 68 | 94 | 68 | 108 | 113 | 73 |
+| caebuf_bias | XMR3C | pfet | 16 / 0.5 | 634 | 787 | 967 | 665 | 634 | 937 |
+| caebuf_bias | XMR4 | pfet | 1 / 1 | 687 | 892 | 687 | 691 | 1099 | 1089 |
+| caebuf_bias | XMR5 | nfet | 1 / 3 | 496 | 562 | 641 | 535 | 496 | 603 |
+| caebuf_bias | XMR6 | nfet | 5 / 1 | 355 | 634 | 355 | 516 | 905 | 741 |
+| caebuf_bias | XMR7 | pfet | 1 / 1 | 809 | 927 | 1064 | 831 | 809 | 1039 |
+| caebuf_rfc | XMT | nfet | 20 / 1 | 5 | 253 | 203 | 266 | 296 | 233 |
+| caebuf_rfc | XM1A | nfet | 16 / 1 | 824 | 1261 | 1185 | 1031 | 1355 | 1509 |
+| caebuf_rfc | XM1B | nfet | 16 / 1 | 112 | 600 | 321 | 490 | 864 | 692 |
+| caebuf_rfc | XM2A | nfet | 16 / 1 | 823 | 1261 | 1184 | 1030 | 1355 | 1509 |
+| caebuf_rfc | XM2B | nfet | 16 / 1 | 112 | 600 | 320 | 490 | 865 | 692 |
+| caebuf_rfc | XM3B | pfet | 16 / 0.35 | 631 | 789 | 970 | 676 | 634 | 930 |
+| caebuf_rfc | XM3A | pfet | 48 / 0.35 | 107 | 128 | 107 | 137 | 143 | 114 |
+| caebuf_rfc | XM4B | pfet | 16 / 0.35 | 631 | 789 | 970 | 677 | 634 | 930 |
+| caebuf_rfc | XM4A | pfet | 48 / 0.35 | 106 | 128 | 106 | 135 | 144 | 114 |
+| caebuf_rfc | XM5 | pfet | 32 / 0.5 | 55 | 121 | 90 | 55 | 174 | 219 |
+| caebuf_rfc | XM6 | pfet | 32 / 0.5 | 42 | 103 | 73 | 43 | 153 | 181 |
+| caebuf_rfc | XM7 | nfet | 16 / 1 | 303 | 379 | 461 | 332 | 306 | 434 |
+| caebuf_rfc | XM8 | nfet | 16 / 1 | 304 | 385 | 478 | 323 | 306 | 460 |
+| caebuf_rfc | XM9 | nfet | 6 / 0.5 | 101 | 106 | 111 | 111 | 102 | 104 |
+| caebuf_rfc | XM10 | nfet | 6 / 0.5 | 101 | 106 | 111 | 111 | 102 | 104 |
+| caebuf_classab | XMABP | pfet | 6 / 0.5 | 635 | 809 | 644 | 685 | 954 | 913 |
+| caebuf_classab | XMABN | nfet | 1.5 / 0.5 | 636 | 810 | 645 | 682 | 955 | 917 |
+| caebuf_classab | XMFN | nfet | 0.75 / 0.5 | 621 | 792 | 636 | 662 | 931 | 893 |
+| caebuf_classab | XMFP | pfet | 14 / 0.5 | 639 | 802 | 649 | 668 | 940 | 910 |
+| caebuf_classab | XMD | pfet | 16 / 0.15 | 319 | 549 | 790 | 462 | 319 | 653 |
+| caebuf_classab | XMLS | pfet | 20 / 1 | 63 | 89 | 63 | 102 | 109 | 69 |
+| caebuf_classab | XMLSC | pfet | 32 / 0.5 | 54 | 119 | 93 | 54 | 166 | 203 |
+| caebuf_classab | XMLKC | nfet | 16 / 1 | 350 | 664 | 354 | 564 | 958 | 742 |
+| caebuf_classab | XMLK | nfet | 10 / 1 | 78 | 86 | 81 | 95 | 89 | 78 |
+| caebuf_classab | XMH | pfet | 20 / 1 | 181 | 252 | 181 | 215 | 333 | 296 |
+| caebuf_classab | XD1 | pfet | 14 / 0.5 | 723 | 864 | 1026 | 753 | 723 | 999 |
+| caebuf_classab | XMDR | pfet | 8 / 0.15 | 316 | 547 | 790 | 461 | 316 | 651 |
+| caebuf_classab | XD2 | pfet | 8 / 0.5 | 838 | 954 | 1092 | 843 | 838 | 1087 |
+| caebuf_classab | XMG1 | nfet | 10 / 1 | 499 | 819 | 499 | 732 | 1122 | 886 |
+| caebuf_classab | XMAP | nfet | 5 / 1 | 187 | 400 | 187 | 339 | 587 | 438 |
+| caebuf_classab | XMAN | pfet | 10 / 1 | 86 | 404 | 86 | 261 | 702 | 524 |
+| caebuf_classab | XD4 | nfet | 2 / 0.5 | 597 | 675 | 767 | 641 | 597 | 725 |
+| caebuf_classab | XD3 | nfet | 4 / 0.5 | 463 | 533 | 615 | 498 | 463 | 581 |
+| caebuf_output | XMP | pfet | 100 / 0.5 | 399 | 836 | 665 | 649 | 1009 | 1023 |
+| caebuf_output | XMN | nfet | 40 / 0.5 | 586 | 846 | 857 | 838 | 836 | 855 |
+| caebuf_pd | XMEN1N | nfet | 0.42 / 0.5 |  | -688 | -497 | -687 | -878 | -629 |
+| caebuf_pd | XMEN1P | pfet | 2 / 0.5 |  | 1757 | 1587 | 1569 | 1929 | 1946 |
+| caebuf_pd | XMEN2N | nfet | 0.42 / 0.5 |  | 1759 | 1589 | 1572 | 1931 | 1948 |
+| caebuf_pd | XMEN2P | pfet | 1 / 0.5 |  | -774 | -504 | -700 | -1034 | -829 |
+| caebuf_pd | XMCBN | nfet | 1 / 0.5 |  | 538 | 613 | 506 | 473 | 580 |
+| caebuf_pd | XMCBNC | nfet | 0.42 / 0.5 |  | 686 | 746 | 675 | 632 | 705 |
+| caebuf_pd | XMCABN | nfet | 0.42 / 0.5 |  | 1285 | 1443 | 1230 | 1148 | 1365 |
+| caebuf_pd | XMCGN | nfet | 0.42 / 0.5 |  | 552 | 634 | 509 | 483 | 609 |
+| caebuf_pd | XMCB | nfet | 0.42 / 0.5 |  | 546 | 617 | 519 | 483 | 582 |
+| caebuf_pd | XMCBP | pfet | 0.42 / 0.5 |  | 965 | 1107 | 867 | 840 | 1081 |
+| caebuf_pd | XMCBPC | pfet | 0.42 / 0.5 |  | 1066 | 1186 | 986 | 956 | 1159 |
+| caebuf_pd | XMCABP | pfet | 0.42 / 0.5 |  | 1300 | 1354 | 1163 | 1275 | 1463 |
+| caebuf_pd | XMCT | pfet | 0.42 / 0.5 |  | 293 | 229 | 252 | 368 | 343 |
+| caebuf_pd | XMCGP | pfet | 0.42 / 0.5 |  | 896 | 1063 | 778 | 751 | 1039 |
 
-Amplifier devices out of saturation at the other levels, margin in mV:
-
-| Block | Device | Corner | Level (V) | Margin |
-|---|---|---|---|---|
-| caebuf_rfc | XMT | ss_cold | 0.65 | -7 **fail** |
+Every amplifier device is also saturated at 0.65 and 1.15 V.
