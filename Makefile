@@ -2,7 +2,6 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIG = signoff/caebuf.toml
 CORE_CONFIG = signoff/caebuf_core.toml
-MAIN_BENCHES = ac step aol iq
 LAYOUT_CELLS = caebuf_bias caebuf_rfc caebuf_classab caebuf_output
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -11,7 +10,6 @@ export PDK_ROOT
 .PHONY: all test pytest layout signoff pending results mismatch crossings
 
 all: layout
-	signoff sim $(CONFIG) $(MAIN_BENCHES) --corner tt --samples 0
 
 test: pytest layout
 	@status=0; \
@@ -50,3 +48,6 @@ crossings: layout
 
 results:
 	$(PYTHON) tools/results_table.py --readme README.md
+
+doc/layout.png: tools/layout_plot.py $(LAYOUT_CELLS:%=build/layout/%.gds)
+	$(PYTHON) tools/layout_plot.py --output $@

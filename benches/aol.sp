@@ -17,12 +17,15 @@ rload out mid 100k
 cload out 0 10p
 
 * bench servo
-* its gain of 1e3 holds OUT at the target at DC, and the 1e9 s low-pass
-* opens the servo loop for the 1 Hz small-signal run
+* its gain of 100 holds OUT within 0.1 mV of the target at DC for an input
+* offset up to 10 mV, and the 1e9 s low-pass opens the servo loop for the
+* 1 Hz small-signal run
 vtarget target 0 0.9
 * the drive is limited to 100 mV to rule out false operating points with INP
-* at kilovolts and OUT railed, and a steeper limit stalls gmin stepping
-bservo servo_drive 0 v = 0.1*tanh(1e4*(v(target) - v(out)))
+* at kilovolts and OUT railed; a gain of 1e3 left gmin and source stepping to
+* fail on the extracted core at ss, -40 C, and the transient fallback of the
+* operating point then stopped with the servo capacitor uncharged and OUT railed
+bservo servo_drive 0 v = 0.1*tanh(1e3*(v(target) - v(out)))
 rservo servo_drive servo 1g
 cservo servo 0 1
 

@@ -18,7 +18,7 @@ First review
    * - R1
      - The long-channel threshold of pfet_01v8 is near -1.0 V. A classic floating class-AB control then puts VABP near 0 V at tt and below VSS at ss, -40 C, and the output column needs more than 1.62 V.
      - serious
-     - Level-shifted control: a diode-connected PMOS Md carrying 2 uA places VGP one Vsg below T, and the VABP chain replicates MP, Md and MABP. The schematic holds VDD - V(T) at 0.23 V or more and V(VABP) at 0.24 V or more at the five corners.
+     - Level-shifted control: a diode-connected PMOS Md carrying 2 uA places VGP one Vsg below T, and the VABP chain replicates MP, Md and MABP. The schematic holds VDD - V(T) at 0.26 V or more and V(VABP) at 0.23 V or more at the five corners and three levels (doc/operating_points.md).
      - Operating points, Headroom (all five corners); rows iq, ugb, pm, aol, settle
    * - R2
      - Short PMOS devices in the translinear loop (L 0.15 um) differ from their replicas through drain-induced barrier lowering, which raises the idle current toward 40 uA.
@@ -29,17 +29,17 @@ First review
      - A short MP at ff, 85 C leaves too little VDD - V(T) for the fold source and cascode above T, and the gain at OUT = 0.15 V falls below 70 dB.
      - serious
      - MP at L 0.5 um with the level shift of R1. VDD - V(T) is a checked item of the operating-point table.
-     - row aol at ff_hot (73.6 dB); Operating points, Headroom
+     - row aol at ff_hot (95.8 dB, extracted); Operating points, Headroom
    * - R4
      - Recycling mirrors in strong inversion at long L leave M1b and M2b without drain-source voltage at ss, -40 C, so the K path and the slew current collapse during a step.
      - serious
-     - Mirrors near weak inversion at L 0.5 um. The drain-source voltage of M1b and M2b with the inputs at 0.65, 0.9 and 1.15 V is a checked item. At ss_cold it reads 0.081 V for M2b with INN at 1.15 V and INP at 0.9 V, the first instant of a step, and 0.0996 V with both inputs at 1.15 V. Both are listed in signoff/pending. The step at ss_cold still settles in 0.81 us.
-     - Operating points, Headroom; rows settle and ugb at ss_cold; pending row op_m2b_ss_cold
+     - Mirrors near weak inversion. The first cut, at L 0.5 um, left M2b 0.081 V at ss_cold at the first instant of a step (INN at 1.15 V, INP at 0.9 V). The mirrors are now W 8 um a finger at L 0.35 um, with input halves of W 16 um, and M2b keeps 0.128 V there and 0.151 V with both inputs at 1.15 V (doc/operating_points.md, schematic). The drain-source voltage of M1b and M2b with the inputs at 0.65, 0.9 and 1.15 V and at the first instant of a step is a checked item.
+     - Operating points, Headroom and Input stage during a step; rows settle and ugb at ss_cold
    * - R5
      - The phase margin at ff, -40 C was estimated at 57 degrees, because the low capacitor corner raises fu and not the output pole.
      - serious
-     - Idle current near 12 uA, the remaining poles kept well above fu, and a nulling resistor of about 11 kohm, above 1/gm_out. The schematic gives 62.9 degrees at ff_hot and 67.9 degrees at ff_cold in the follower loop.
-     - rows pm and pm_mismatch; planted fault short_nulling_resistor on row pm
+     - Idle current near 13 uA, the remaining poles kept well above fu, a nulling resistor of about 11 kohm, above 1/gm_out, and 3 pF in each Miller branch. The extracted core gives 72.1 degrees at ff_hot and 80.0 degrees at ff_cold in the follower loop.
+     - rows pm and pm_mismatch; doc/mismatch.md; planted fault missing_miller_plates on row pm
    * - R6
      - A settling measurement whose band is centred on the last sample passes a buffer that never wakes, and one that stops early.
      - serious
@@ -63,8 +63,8 @@ First review
    * - R10
      - Every planted fault was aimed at the ac bench, while one must move a model figure and one must be in the layout.
      - minor
-     - One circuit fault on the ac bench comes with the circuit. The layout fault and the model fault come with their parts.
-     - faults check (short_nulling_resistor); pending rows fault_layout and fault_model
+     - One fault on the ac bench comes with the circuit: missing_miller_plates leaves one plate of each Miller capacitor out of the layout script of caebuf_output, and row pm catches it (47.1 degrees at ff_hot). The layout fault of the core configuration, diode_drain_on_fold, drops the drain of the recycling diode XM3B onto the fold node, and LVS catches it. The model fault comes with the model.
+     - faults checks of signoff/caebuf.toml and signoff/caebuf_core.toml; pending row fault_model
    * - R11
      - Claimed that binding rows are never judged on the extracted layout.
      - not a fault
@@ -109,8 +109,8 @@ Found in the first sign-off run
    * - F1
      - The 2% final-value rule of the settling measurement is 13 mV at the 0.65 V level, while the input offset (3.3 mV sigma) appears twice over at the output of the gain -1 network. Two of the ten seeded samples of settle_mismatch end 17.4 and 21.0 mV from the ideal value and give no figure.
      - serious
-     - Not fixed in the first cut. The offset must come down, mainly in the recycling mirrors and the level-shift current sources, which trades against the mirror pole (a trial with twice the mirror and input-pair area and a longer bottom mirror lost 18 degrees of phase margin at tt). The rule is not relaxed.
-     - row settle_mismatch, listed in signoff/pending
+     - Fixed in the measurement (finding 13 below): the settled step, final level less the level before the edge, is judged against the ideal step within 2%, so the DC errors no longer decide the figure while a half-size or missing step still fails. The offset itself is a stretch row and stays unmet.
+     - row settle_mismatch (1.27 us in the worst sample at tt, extracted core); tests/test_settling.py (test_offset_output_settles, test_half_size_step_fails, test_half_size_step_with_offset_fails)
 
 Review of the first cut
 -----------------------
@@ -129,8 +129,8 @@ The built circuit was read against the specification and the plan by a reviewer 
    * - C1
      - Systematic input offset of +2.3 mV at tt and +2.8 mV at ff, -40 C. The level-shift sink MLK has 0.86 V across it against about 0.57 V on its reference diode and takes 2.14 uA from VGP, while the cascoded source gives 1.96 uA into T. The difference of 0.18 uA is taken from the input stage.
      - minor
-     - Not fixed in the first cut. A cascode on MLK with its gate on VBNC gave -1.1 mV at tt and -0.8 mV at ss, 85 C in a trial on a copy of the circuit. It needs VBNC at the class-AB block, which the block table of the plan does not give it, so it waits for the change of ports to be reviewed.
-     - stretch row offset; row settle_mismatch (F1)
+     - Fixed: MLK is cascoded by XMLKC at VBNC, which is now a port of caebuf_classab, and the three reference devices of caebuf_bias have cascodes of their own, so each reference sees the drain voltage of the sources that it sets. The port change was reviewed (see "Review of the port change").
+     - offset bench at the five corners without mismatch (see finding 16); stretch row offset
    * - C2
      - The hand calculations gave the slew current as 12 uA and the slew rate as 3 V/us; the schematic slews at 1.65 to 1.8 V/us. The review put the cause down to a tail current split over both halves of the driven side. A transient run shows the b-half taking 3.7 to 3.9 uA as planned, with the K device limited to 8.4 to 9.1 uA by its shrinking drain-source voltage.
      - minor
@@ -161,3 +161,101 @@ The built circuit was read against the specification and the plan by a reviewer 
      - minor
      - Stated beside the device: it keeps the pin and the VBN net apart as the block's ports list them.
      - none
+
+Findings 13 to 18 of the review of the first cut
+------------------------------------------------
+
+The design review of the plan lists, under "Review of the first cut", six findings on the landed first cut. Figures marked extracted are from ``signoff run signoff/caebuf.toml`` with the four core blocks extracted from their layout and caebuf_pd as a schematic; figures marked schematic are from the same benches on the schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 13
+     - settle_mismatch had no figure: the 2% final-value rule compared the absolute final level with an ideal that ignores the 1 kohm source resistance and the offset doubled by the noise gain.
+     - serious
+     - The settling measurement judges the output's own settled step (final level less the level before the edge) against the ideal step within 2%. A half-size or missing step still fails. settle_mismatch gives a figure in every sample: 1.27 us in the worst of 10 at tt (extracted; 1.26 us schematic).
+     - row settle_mismatch; tests/test_settling.py (test_offset_output_settles, test_half_size_step_fails, test_half_size_step_with_offset_fails)
+   * - 14
+     - Open-loop gain had 1.8 dB of margin at ss_hot, with XM5 at 9 mV and XMLSC at 24 mV of saturation margin.
+     - serious
+     - Mirrors of L 0.35 um with W 8 um fingers and input halves of W 16 um (for M2b, finding 17), the VBPC diode XMR7 and its copy XMR4 at W 1.4 um, the nmos cascode-gate diode XMR5 at L 3 um, and the floating source of the summing branch resized. Every amplifier device keeps 50 mV or more of saturation margin at the five corners and three levels (XM5 65 mV, XMLSC 65 mV, XM6 52 mV) except the tail XMT with the inputs at 0.65 V (5 mV at ss_cold, 31 mV at ff_cold), a level that the application, which holds its inputs at 0.9 V, does not reach. VDD - V(T) is 0.263 V or more. aol is 87.4 dB or more at the five corners (extracted; 87.6 dB schematic).
+     - row aol; doc/operating_points.md (schematic); Design failures, Saturation margin of the pmos cascodes under 50 mV
+   * - 15
+     - Phase margin under mismatch at ff_hot: 56.1 degrees in the worst of 30 samples, and mismatch ran at tt only.
+     - serious
+     - 3 pF in each Miller branch (two plates of 1.5 pF), idle current near 13 uA with d1 at W 14 um. ``make mismatch`` runs pm and iq with 30 fixed-seed samples at each of the five corners on the extracted core: the worst sample keeps 64.8 degrees (ff_hot) and no sample at any corner falls under 60 degrees. The same table shows the supply current reaching 39.9 uA in the worst sample at ff_cold, where no row binds it (the specification sets the quiescent current at the typical corner, 32.9 uA in the worst sample there).
+     - row pm_mismatch; doc/mismatch.md (extracted); fault missing_miller_plates on row pm
+   * - 16
+     - Systematic offset of +1.7 mV at tt from the level-shift sink.
+     - minor
+     - XMLKC cascodes the level-shift sink at VBNC, a new port of caebuf_classab, and the reference devices of caebuf_bias are cascoded too. The offset bench without mismatch reads +0.012 to +0.047 mV at the five corners (extracted) and -0.17 to +0.29 mV (schematic), under 0.5 mV at every corner (``signoff sim signoff/caebuf.toml offset --corner C --samples 0``, with and without ``--schematic``).
+     - offset bench at each corner; stretch row offset; Review of the port change
+   * - 17
+     - op_m2b_ss_cold and op_tail_ss_cold stood in pending: M2b had 0.081 V at the first instant of a step at ss_cold and the tail was 7 mV out of saturation at the 0.65 V level.
+     - minor
+     - Input halves of W 16 um lower the pair's Vgs and mirrors of L 0.35 um lower the diodes' Vsg. M2b keeps 0.128 V at the first instant of a step at ss_cold, and the tail is saturated at every corner and level (least 5 mV at ss_cold with the inputs at 0.65 V, see finding 14). Both rows left signoff/pending.
+     - doc/operating_points.md, Headroom and Input stage during a step (schematic); Design failures, Recycling mirror sizes for the drain headroom of M2b
+   * - 18
+     - The corner crossings were run only in scratch decks.
+     - minor
+     - ``make crossings`` runs the ac and sleep benches of the macro and the four block benches once at sf and fs at 1.62 V and -40 C (each with resistors and capacitors high and low), ss at 1.98 V and 85 C, and ff at 1.62 V at -40 C and 85 C, and commits doc/crossings.md. Its first run found V(VABP) under its sink's headroom at ff, 1.62 V, -40 C; the class-AB pair, its floating copy and d2 were widened and Md halved, and that crossing is now a corner of signoff/caebuf_core.toml, where row classab_vabp reads 0.141 V against 0.1 V (extracted). All 84 judgements of the table are met.
+     - doc/crossings.md (extracted); row classab_vabp at ff_cold_lowvdd; Design failures, VABP below its sink's headroom at the crossings
+
+Review of the port change
+-------------------------
+
+The change that gives caebuf_classab the port VBNC and cascodes the level-shift sink and the bias references was read by a reviewer who had no part in it, with only the specification, the plan and the change. Its findings, with what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - The nominal offset on the schematic, where the level-shift devices are single instances of two fingers, need not be that of the drawn devices.
+     - minor
+     - The offset bench was run on both: +0.012 to +0.047 mV at the five corners on the extracted core against -0.17 to +0.29 mV on the schematic, both under 0.5 mV.
+     - offset bench at each corner (finding 16)
+   * - P2
+     - With the VBNC diode at W/L 1/16 of the cascode unit, the devices under the nmos cascodes (XMR1 under XMR1C, XMLK under XMLKC) are left near the edge of saturation in mismatch samples.
+     - serious
+     - XMR5 lengthened to L 3 um (W/L 1/24 of the W 8, L 1 cascode unit). XMR1 and XMLK keep 76 and 78 mV of saturation margin at the five corners and three levels (schematic).
+     - doc/operating_points.md, Saturation margins
+   * - P3
+     - The replica chains' current sources XMH, XMG1, XMAP and XMAN stay uncascoded, so their currents follow their drain voltages and not the reference's, and the idle current they set drifts with the corner.
+     - minor
+     - Kept uncascoded, for the headroom of the replica chains. The idle current is covered by the supply-current rows, and d1 was widened to W 14 um after the worst mismatch sample at tt reached 39.1 uA; the extracted core now gives 29.0 uA at tt and 32.9 uA in the worst sample.
+     - rows iq and iq_mismatch; doc/mismatch.md
+
+Found in the sign-off of the extracted core
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - At the cold corners the pmos of the floating source XMFP was cut off: the branch current falls when cold, node B sits up to 37 mV below VGN, and XMFN took the whole branch, leaving node A a slow pole. The extracted core gave 1.47 MHz and 68.8 degrees at ff_cold, with a doublet near 0.4 and 2 MHz.
+     - serious
+     - XMFN halved to W 0.75 um and XMFP widened to W 14 um. The pmos keeps 0.23 of the branch or more at every corner and level, and ff_cold gives 2.44 MHz and 80.0 degrees (extracted).
+     - doc/operating_points.md, Headroom (I(MFP) / I(MFP + MFN)); rows ugb and pm at ff_cold; Design failures, Floating source of the summing branch cut off at the cold corners
+   * - E2
+     - The open-loop gain bench read -33.7 dB at ss_cold: the operating point of its ac analysis fell back to ngspice's transient method and stopped with the servo capacitor uncharged and OUT railed.
+     - serious
+     - Servo gain lowered from 1e3 to 100; every operating point of the bench converges in gmin stepping at the five corners.
+     - row aol; Design failures, Open-loop gain bench in a false operating point

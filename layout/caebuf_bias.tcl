@@ -97,11 +97,13 @@ device $pfet XMR3C 8.35 $yc {w 16 l 0.5 guard 0 botc 0}
 
 # pmos reference and the VBPC mirror pair, gates down, sources up to VDD
 device $pfet XMR3 8.1 $yd {w 10 l 1 guard 0 topc 0}
-set unit {w 1 l 1 guard 0 topc 0}
-device $pfet XDP1 10.0 $yd $unit
-device $pfet XMR4 11.9 $yd $unit
-device $pfet XMR7 13.8 $yd $unit
-device $pfet XDP2 15.7 $yd $unit
+# W 1.4, raised by 0.2 so that the gate contacts stay at the level of the W 1 row
+set unit {w 1.4 l 1 guard 0 topc 0}
+set ye [expr {$yd + 0.2}]
+device $pfet XDP1 10.0 $ye $unit
+device $pfet XMR4 11.9 $ye $unit
+device $pfet XMR7 13.8 $ye $unit
+device $pfet XDP2 15.7 $ye $unit
 
 # VSS sources and dummies
 foreach x {1.855 3.145 4.255 6.655 9.055 11.455 12.745} {

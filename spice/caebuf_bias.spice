@@ -21,7 +21,7 @@ XMR3C VBP VBPC NR3 VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 p
 * nmos cascode gate
 * copy of XMR7 at 1 uA, gate on VBPC rather than VBP so that no loop through the
 * VBP reference can hold every branch off
-XMR4 VBNC VBPC VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR4 VBNC VBPC VDD VDD sky130_fd_pr__pfet_01v8 W=1.4 L=1 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 * W/L 1/24 of the W 8 L 1 cascode per uA, leaves 0.1 V or more on the device below each
 * cascode in most mismatch samples
 XMR5 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -29,6 +29,7 @@ XMR5 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=3 nf=1 ad=0.29 as=0.29 pd=2
 * pmos cascode gate
 * one nmos unit, 1 uA
 XMR6 VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* W/L 1/32 of the W 16 L 0.5 cascode per uA, splits VDD - V(T) between fold source and cascode
-XMR7 VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W/L 1/23 of the W 16 L 0.5 cascode per uA, splits VDD - V(T) between fold source and cascode,
+* 50 mV or more of saturation margin on each and on the level-shift source at every corner
+XMR7 VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 W=1.4 L=1 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 .ends caebuf_bias

@@ -12,7 +12,7 @@ XMABN T VABN VGN VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ad=0.435 as=0.435 
 * MABN would take the whole branch and cut off the pmos, leaving A a slow node.
 * Half of MABN keeps a fifth of the branch or more in the pmos at every corner
 XMFN A VABN B VSS sky130_fd_pr__nfet_01v8 W=0.75 L=0.5 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-* 14/6 of MABP, so that the larger share holds A 10 to 60 mV under T
+* 14/6 of MABP, wide enough that its share holds A 10 to 60 mV under T
 XMFP B VABP A VDD sky130_fd_pr__pfet_01v8 W=14 L=0.5 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * level shift

@@ -39,6 +39,8 @@ HEADROOM_LIMITS = {
     "float_p": ("I(MFP) / I(MFP + MFN)", 0.2),
 }
 FLOATING_BLOCK = "caebuf_classab"
+# saturation margin that the design aims at for every amplifier device, a design aim and not a row
+MARGIN_AIM = 0.05
 
 
 class OperatingPointError(RuntimeError):
@@ -475,20 +477,20 @@ def report(design, corners, results, version):
                 failures.append(f"{device_name(device)} of {device.block} is out of saturation by "
                                 f"{-1e3 * margin:.0f} mV at {corner.name}, level {APPLICATION_LEVEL:g} V")
             cells.append(flagged(f"{1e3 * margin:.0f}", fails))
-            margins.append(margin)
+            margins.append((margin, corner.name, APPLICATION_LEVEL))
             for level in COMMON_MODES:
                 if level == APPLICATION_LEVEL or switch:
                     continue
                 other = results[corner.name][level][device.path]
                 other_margin = other["vds"] - other["vdsat"]
-                margins.append(other_margin)
+                margins.append((other_margin, corner.name, level))
                 if other_margin < 0:
                     other_levels.append((device, corner.name, level, other_margin))
                     failures.append(f"{device_name(device)} of {device.block} is out of saturation by "
                                     f"{-1e3 * other_margin:.0f} mV at {corner.name}, level {level:g} V")
-        least = "" if switch else f"{1e3 * min(margins):.0f}"
+        least = "" if switch else f"{1e3 * min(margins)[0]:.0f}"
         if not switch:
-            least_margins.append((min(margins), device))
+            least_margins += [(margin, device, name, level) for margin, name, level in margins]
         saturation_rows.append(f"| {device.block} | {device_name(device)} | {device.kind} | {device.width} / "
                                f"{device.length} | {least} | " + " | ".join(cells) + " |")
 
@@ -501,10 +503,19 @@ def report(design, corners, results, version):
     else:
         out.append("Every headroom condition holds at every corner and level, and every amplifier "
                    "device is saturated.")
-    least, device = min(least_margins, key=lambda pair: pair[0])
+    least, device, name, level = min(least_margins, key=lambda entry: entry[0])
     out.append("")
     out.append(f"The least saturation margin of an amplifier device over every corner and level is "
-               f"{1e3 * least:.0f} mV, in {device_name(device)} of {device.block}.")
+               f"{1e3 * least:.0f} mV, in {device_name(device)} of {device.block} at {name}, "
+               f"level {level:g} V.")
+    out.append("")
+    thin = [entry for entry in least_margins if 0 <= entry[0] < MARGIN_AIM]
+    if thin:
+        out.append(f"Under the {1e3 * MARGIN_AIM:.0f} mV that the design aims at: " + "; ".join(
+            f"{device_name(d)} of {d.block}, {1e3 * m:.0f} mV at {n}, level {lv:g} V"
+            for m, d, n, lv in sorted(thin, key=lambda entry: entry[0])) + ".")
+    else:
+        out.append(f"Every amplifier device keeps the {1e3 * MARGIN_AIM:.0f} mV that the design aims at.")
     out.append("")
 
     out.append("## Headroom")

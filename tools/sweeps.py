@@ -5,6 +5,7 @@ import re
 import statistics
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -138,7 +139,11 @@ def mismatch(build, output, schematic):
 
 def crossing_config(config, folder):
     text = (ROOT / config).read_text()
+    # a crossing that the configuration already lists as a corner of its own is not added twice
+    present = {corner["name"] for corner in tomllib.loads(text).get("corner", [])}
     for name, process, vdd, temp, passives in CROSSINGS:
+        if name in present:
+            continue
         text += (f"\n[[corner]]\nname = \"{name}\"\nprocess = \"{process}\"\nvdd = {vdd}\n"
                  f"temp = {temp}\nres = \"{passives}\"\ncap = \"{passives}\"\n")
     path = folder / Path(config).name

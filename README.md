@@ -36,25 +36,25 @@ In its application the buffer is an inverting gain of -1 around 0.9 V, with two 
 
 ## Results
 
-All figures below are from the schematic (estimated wire loads, junction areas on every device); no layout has been drawn yet. Rows that are not met are listed in signoff/pending with their reason.
+All figures below are from the extracted core: caebuf_bias, caebuf_rfc, caebuf_classab and caebuf_output are simulated from the netlists that Magic extracts from their layout, with the estimated loads of the wires between the blocks in the top cell, and caebuf_pd, not drawn yet, from its schematic. Rows that are not met are listed in signoff/pending with their reason. doc/design_review.rst gives the same rows on the schematic where they differ.
 
 <!-- results: written by tools/results_table.py -->
 | Row | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| Unity-gain bandwidth into 10 pF | at least 1 | 2.356 | MHz | ss_hot | schematic | met |
-| Phase margin into 10 pF | at least 55 | 62.9 | deg | ff_hot | schematic | met |
-| Settling to 0.1% of a 0.5 V step, gain -1, typical corner | at most 4 | 0.6931 | us | tt | schematic | met |
-| Settling to 0.1% of a 0.5 V step, gain -1 | at most 4 | 0.8584 | us | ss_hot | schematic | met |
-| Open-loop gain, outputs 0.15 V to VDD - 0.15 V, 100 kohm to mid-rail | at least 70 | 71.83 | dB | ss_hot | schematic | met |
-| Wake-up from EN to 0.1% settling | at most 10 | 1.142 | us | ss_hot | schematic | met |
-| Power-down supply current, EN low, reference stopped | at most 300 | 0.3157 | nA | ff_hot | schematic | met |
-| Quiescent supply current | at most 40 | 28.43 | uA | tt | schematic | met |
+| Unity-gain bandwidth into 10 pF | at least 1 | 1.594 | MHz | ss_hot | extracted core | met |
+| Phase margin into 10 pF | at least 55 | 72.06 | deg | ff_hot | extracted core | met |
+| Settling to 0.1% of a 0.5 V step, gain -1, typical corner | at most 4 | 1.14 | us | tt | extracted core | met |
+| Settling to 0.1% of a 0.5 V step, gain -1 | at most 4 | 1.386 | us | ss_hot | extracted core | met |
+| Open-loop gain, outputs 0.15 V to VDD - 0.15 V, 100 kohm to mid-rail | at least 70 | 87.43 | dB | ss_hot | extracted core | met |
+| Wake-up from EN to 0.1% settling | at most 10 | 1.42 | us | ff_cold | extracted core | met |
+| Power-down supply current, EN low, reference stopped | at most 300 | 0.3388 | nA | ff_hot | extracted core | met |
+| Quiescent supply current | at most 40 | 29.01 | uA | tt | extracted core | met |
 | Model against transistors, 0.1% settling time of the 0.5 V step | at most 15 | none | % | | | not measured |
-| Settling to 0.1% of a 0.5 V step, every mismatch sample | at most 4 | none | us | | | not measured |
-| Phase margin into 10 pF, every mismatch sample | at least 55 | 63.54 | deg | tt sample 10 | schematic | met |
-| Quiescent supply current, every mismatch sample | at most 40 | 31.62 | uA | tt sample 9 | schematic | met |
-| Input offset sigma, untrimmed | at most 3 | 3.256 | mV | tt, sigma of 30 samples | schematic | missed (stretch) |
-| Input-referred noise at 10 kHz | at most 80 | 218.7 | nV/rtHz | tt | schematic | missed (stretch) |
+| Settling to 0.1% of a 0.5 V step, every mismatch sample | at most 4 | 1.266 | us | tt sample 8 | extracted core | met |
+| Phase margin into 10 pF, every mismatch sample | at least 55 | 73.26 | deg | tt sample 2 | extracted core | met |
+| Quiescent supply current, every mismatch sample | at most 40 | 32.88 | uA | tt sample 3 | extracted core | met |
+| Input offset sigma, untrimmed | at most 3 | 3.946 | mV | tt, sigma of 30 samples | extracted core | missed (stretch) |
+| Input-referred noise at 10 kHz | at most 80 | 183.4 | nV/rtHz | tt | extracted core | missed (stretch) |
 | Model: settling error at the end of a 5 us window over a frame, 10-bit LSB | none | none | LSB | | | not measured (stretch) |
 | Model: output noise integrated over the ADC band | none | none | uVrms | | | not measured (stretch) |
 
@@ -63,16 +63,29 @@ Worst figure of each row over its corners and samples, from `signoff run signoff
 
 ## Use
 
-`make` runs the main benches (ac, step, aol, iq) at the typical corner and prints their figures. `make test` is the test command: it runs the pytest cases of the measurement code, then `signoff run signoff/caebuf.toml` over the five corners and the mismatch samples, then prints signoff/pending. `make doc/operating_points.md` rewrites the operating-point tables, and `make results` rewrites the table above from the last sign-off run.
+| Command | What it does |
+|---|---|
+| `make` or `make layout` | builds the four drawn cells from the Magic scripts in layout/ into build/layout/ |
+| `make test` | the test command: pytest of the measurement code, the layout, `signoff run` on signoff/caebuf.toml and signoff/caebuf_core.toml, then signoff/pending |
+| `make doc/operating_points.md` | rewrites the operating-point tables (schematic) |
+| `make mismatch` | pm and iq with 30 fixed-seed samples at each of the five corners, into doc/mismatch.md |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, into doc/crossings.md |
+| `make doc/layout.png` | draws the four built cells into doc/layout.png |
+| `make results` | rewrites the table above from the last sign-off run |
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 and the sky130A kit under $PDK_ROOT. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+signoff/caebuf.toml signs off the macro against the specification's rows, on the extracted core. signoff/caebuf_core.toml signs off the four drawn cells: DRC and LVS in Magic and netgen, the area of each, and one bench for each block alone, loaded by its next stage, at tt, ss_cold, ff_hot and the crossing ff_cold_lowvdd, with limits of the project's own (Hand calculations, Design values of the block benches).
+
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, Magic, netgen and the sky130A kit under $PDK_ROOT. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
 ## Documents
 
 | File | Contents |
 |---|---|
-| doc/hand_calculations.md | first sizing of the RFC stage, the class-AB loops and the compensation |
-| doc/operating_points.md | headroom, idle current and saturation margins at the five corners, generated |
+| doc/hand_calculations.md | sizing of the RFC stage, the class-AB loops, the compensation and the block benches' design values |
+| doc/operating_points.md | headroom, idle current and saturation margins at the five corners and three levels, generated (schematic) |
+| doc/mismatch.md | phase margin and supply current over 30 mismatch samples at each corner, generated (extracted core) |
+| doc/crossings.md | block and macro benches at the crossings of the specification's ranges, generated (extracted core) |
+| doc/layout.png | the four drawn cells, generated from the built GDS |
 | doc/design_review.rst | review findings with their fixes and the tests that cover them |
 | doc/failures.md | design failures met, with cause and fix |
 | doc/model.md | definitions for the behavioural model, not built yet |

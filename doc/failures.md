@@ -51,7 +51,7 @@ Seen in `signoff sim signoff/caebuf.toml ac --corner ff_hot --samples 30` (schem
 
 ## All-off state of the cascoded bias
 
-Seen in the aol bench at ss_cold (schematic), which printed no figure. At the servo target of 0.9 V the operating point failed to converge and ngspice returned VBN at 124 V. With XMR2 cascoded at VBNC and VBNC made by a PMOS on VBP, the bias holds a second state with VBNC at VSS: XMR1C and XMR2C are off, VBP rises to VDD and turns off the PMOS that would lift VBNC. A reference of finite compliance then sits at VDD with no current, and the power-down clamps leave the block in exactly that state. The PMOS that feeds the VBNC diode (XMR4) was made a W 1 um, L 1 um copy of the VBPC diode with its gate on VBPC, which depends on VBN alone, so VBN at the rail now turns VBNC on. The aol bench then gives 85.9 dB or more at the five corners on the extracted core.
+Seen in the aol bench at ss_cold (schematic), which printed no figure. At the servo target of 0.9 V the operating point failed to converge and ngspice returned VBN at 124 V. With XMR2 cascoded at VBNC and VBNC made by a PMOS on VBP, the bias holds a second state with VBNC at VSS: XMR1C and XMR2C are off, VBP rises to VDD and turns off the PMOS that would lift VBNC. A reference of finite compliance then sits at VDD with no current, and the power-down clamps leave the block in exactly that state. The PMOS that feeds the VBNC diode (XMR4) was made a W 1 um, L 1 um copy of the VBPC diode with its gate on VBPC, which depends on VBN alone, so VBN at the rail now turns VBNC on. The aol bench then gave 85.9 dB or more at the five corners on the extracted core.
 
 ## VABP below its sink's headroom at the crossings
 
@@ -60,3 +60,30 @@ Seen in the first `make crossings` run (schematic): V(VABP) in the caebuf_classa
 ## Supply current of the worst mismatch sample
 
 Seen in the first `make mismatch` run on the extracted core: 39.1 uA of supply current in the worst of 30 samples at tt, 0.9 uA under the limit, with the idle current at 15 uA nominal. The replica d1 was widened from 10 to 14 um, which sets the output idle current near 13 uA at tt (ratio 7 to MP) and the nominal supply current at 29.3 uA, for 1.4 degrees less phase margin at ff_cold. doc/mismatch.md gives the spread that remains.
+
+## Floating source of the summing branch cut off at the cold corners
+
+Seen in `signoff run signoff/caebuf.toml` on the extracted core, after the mirrors of L 0.35 um: the unity-gain frequency at ff_cold was 1.47 MHz and the phase margin 68.8 degrees, while the loop gain at 100 kHz was 27 dB, the shape of a pole near 400 kHz with a zero near 2 MHz. An operating-point probe of the schematic (ngspice with the kit's inner model, scratch decks) showed the pmos of the floating source XMFP carrying 1 pA at ff_cold, with node A 0.29 to 0.87 V below T, and the same cut-off at ss_cold with the inputs at 0.65 V (A 0.62 V below T) and at the crossings sf_cold, fs_cold and ff_cold_lowvdd. The branch current falls when cold (0.8 to 1.0 uA against 1.5 uA hot, since drain-induced barrier lowering of the L 0.35 um mirrors in weak inversion lowers their effective ratio), so node B, set by the diode XM9, sits 17 to 37 mV below VGN, and XMFN, a copy of MABN, takes the whole branch. Node A then has no low-impedance path to T and makes a slow pole of the recycling path.
+
+The nmos of the floating source was halved and its pmos widened, so that the pmos keeps a share of the branch when B sits low. The operating-point tool now reports that share, I(MFP) / I(MFP + MFN), against 0.2 at every corner and level. Trials in scratch operating-point and ac runs of the schematic:
+
+| XMFP W (um) | XMFN W (um) | Result |
+|---|---|---|
+| 6 | 1.5 | first cut: pmos off at ff_cold, ss_cold at 0.65 V and three crossings |
+| 6 | 0.75 | tried; figures not kept |
+| 8 | 1 | tried; figures not kept |
+| 9 | 0.75 | tried; figures not kept |
+| 12 | 0.5 | tried; figures not kept |
+| 12 | 0.75 | tried; figures not kept |
+| 16 | 0.75 | tried; figures not kept |
+| 14 | 0.75 | kept: pmos share 0.23 or more at the five corners, the three levels and the crossings, A 10 to 54 mV under T, fold cascode XM5 with 55 mV of margin |
+
+With the kept sizes, `signoff run signoff/caebuf.toml` on the extracted core gives 2.44 MHz and 80 degrees at ff_cold, and doc/operating_points.md gives the share at every corner and level (least 0.23 at ff_cold, level 0.65 V).
+
+## Saturation margin of the pmos cascodes under 50 mV
+
+Seen in doc/operating_points.md (schematic) after the floating-source fix: the fold cascode XM6 kept 42 mV at ss_hot, the level-shift cascode XMLSC 54 mV and the fold cascode XM5 55 mV, against the 50 mV that the design aims at for every amplifier device. The VBPC diode XMR7 was widened from W 1 to 1.4 um (and XMR4, its copy that feeds the VBNC diode, with it, so that VBNC does not move). VBPC then sits about 20 mV nearer VDD. Scratch runs of tools/operating_points.py gave these least margins over the five corners and three levels: XMR7 alone at W 1.2, XM6 47 mV; XMR7 alone at W 1.4, XM6 52 mV but the nmos sinks under VBNC 7 mV lower; both at W 1.4, XM6 52 mV, XMLS 55 mV, XMR3 61 mV, XM5 65 mV and the nmos sinks as before. Both at W 1.4 were kept. The one amplifier device still under 50 mV is the tail XMT with the inputs at 0.65 V (5 mV at ss_cold, 31 mV at ff_cold): the input pair's source follows its common mode down, and the application holds the inputs at 0.9 V, where the tail keeps 203 mV or more.
+
+## Open-loop gain bench in a false operating point
+
+Seen in `signoff run signoff/caebuf.toml` on the extracted core after the change of XMR7: aol read -33.7 dB at ss_cold. At the servo target of 1.25 V the operating point of the ac analysis failed Newton iteration, gmin stepping and source stepping, and ngspice's transient fallback stopped with the servo's 1 F capacitor uncharged and OUT railed at VDD, a state that is not the circuit's DC solution (an operating point at the same target with a node set at OUT = 1.62 V returns to OUT = 1.25 V). The servo's gain was lowered from 1e3 to 100, which still holds OUT within 0.1 mV of the target for 10 mV of input offset, and every operating point of the bench then converges in dynamic gmin stepping at the five corners; aol reads 87.4 dB or more.

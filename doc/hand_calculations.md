@@ -1,6 +1,6 @@
 # Hand calculations
 
-The first cut was sized by the equations below and then checked by operating-point and AC runs of the schematic in ngspice. Device figures quoted from simulation are from operating-point runs of the schematic in the unity-gain follower at tt, 27 C, 1.8 V, unless another run or corner is named.
+The circuit was sized by the equations below and then checked by operating-point and AC runs in ngspice. Each figure quoted from simulation names its run and says whether it comes from the schematic or from the extracted core (the four drawn blocks from their layout, caebuf_pd as a schematic).
 
 ## Recycling folded-cascode stage
 
@@ -12,55 +12,72 @@ The NMOS input pair is split into four halves of 1 uA each, so the tail current 
 | Slew current | I_slew = K I_T | 12 uA |
 | Cascode branch current | K I_T / 4 - I_T / 4 | 2 uA |
 | Supply current of the stage | (1 + K) I_T / 2 | 8 uA |
-| Unity-gain frequency | fu = Gm1 / (2 pi Cc) | Cc = 4 pF |
-| Slew rate | SR = K I_T / Cc | 3 V/us |
+| Unity-gain frequency | fu = Gm1 / (2 pi Cc) | Cc = 2 x 3 pF |
+| Slew rate | SR = K I_T / Cc | 2 V/us |
 
-A half of W 8 um and L 1 um at 1 uA sits in weak inversion. The operating point of the schematic gives gm_h = 23 uS (gm/I = 23 per volt) at tt and 20 uS at ss, 85 C. With K = 3, Gm1 = 92 uS and fu = 3.7 MHz against 4 pF. The follower loop of the ac bench crosses at 2.9 MHz at tt, because the fold-node headroom leaves an effective mirror ratio of 2.7 rather than 3 (see below) and the doublet of the recycling path takes some gain near fu.
+A half of W 16 um and L 1 um (four fingers) at 1 uA sits in weak inversion, with gm_h near 23 uS at tt. Both Miller capacitors load the stage, since T and VGN move together through the class-AB control, so Cc is the 6 pF of the two branches. With the effective mirror ratio below, the block bench of caebuf_rfc gives Gm1 = 78.5 uS at tt, 84.4 uS at ss_cold and 72.2 uS at ff_hot (extracted, `signoff run signoff/caebuf_core.toml`), and fu = 78.5 uS / (2 pi 6 pF) = 2.1 MHz. The follower loop of the ac bench crosses at 1.98 MHz at tt (extracted, `signoff run signoff/caebuf.toml`).
 
-The mirror pole is gm(M3b) / (Cgg(M3b) + Cgg(M3a) + drain capacitance). At tt that is 15.6 uS over about 80 fF, or 31 MHz, ten times fu.
+The mirror pole is gm(M3b) / (Cgg(M3b) + Cgg(M3a) + drain capacitance). The L 0.35 um mirrors keep it above 30 MHz, more than ten times fu.
 
 ## Effective mirror ratio
 
-M3a runs with 0.13 to 0.19 V across it, while its diode M3b has about 0.9 V. Channel-length modulation at L 0.5 um makes the current ratio 2.7 instead of 3. The b-halves also carry less than the a-halves (0.92 and 0.96 uA against 1.01 and 1.06 uA at tt), because their drains sit near 0.87 V rather than 1.56 V. The cascode branch therefore carries 2.7 x 0.92 - 1.06 = 1.45 uA rather than 2 uA. The class-AB pair and its floating copy in the summing branch are therefore drawn at 3/4 of their replicas d2 and d4, so that the pair runs at the replicas' current density, and the bottom mirror M9, M10 is drawn at the density of d3, so that node B sits at the level of VGN.
+M3a runs with 0.1 to 0.2 V across it, while its diode M3b has about 0.65 V. Drain-induced barrier lowering at L 0.35 um in weak inversion makes the current ratio about 2.4 instead of 3, and less when cold. The cascode branch therefore carries 1.29 uA at tt rather than 2 uA, 0.97 uA at ff_cold and 1.53 uA at ss_hot (operating-point runs of the schematic). The class-AB pair is drawn at 3/4 of its replicas d2 and d4, so that it runs near the replicas' current density, and the bottom mirror M9, M10 at the density of d3, so that node B sits near the level of VGN.
+
+The floating source MFN, MFP of the summing branch must keep both devices on. When cold, B sits up to 37 mV below VGN, and an nmos copied from MABN would take the whole branch. MFN is half of MABN (W 0.75 um) and MFP 14/6 of MABP (W 14 um), so that the pmos keeps a fifth of the branch or more at every corner and level (0.23 at least, doc/operating_points.md) and holds A 10 to 54 mV under T.
 
 ## Slew
 
-In a full step the a-half of the driven side collapses its fold node (its current falls to about 70 nA at tt) and the b-half takes 3.7 to 3.9 uA of the 4 uA tail, as planned. The K device does not reach 12 uA, though. It gives 8.4 uA (rising output) and 9.1 uA (falling output) at tt, because its drain-source voltage shrinks as the cascode above it carries more current. Transient runs of the application step (scratch decks with the same circuit as the step bench) give a 20 to 80% slew rate of 1.7 to 1.8 V/us at tt and 1.45 V/us at ss, 85 C, against the 3 V/us of the hand equation. The settling rows keep a wide margin all the same.
+In a full step the a-half of the driven side collapses its fold node and the b-half takes nearly the whole 4 uA tail, as planned. The K device does not reach 12 uA, though, because its drain-source voltage shrinks as the cascode above it carries more current: the block bench of caebuf_rfc, with the summing node held at mid-rail and 0.25 V of differential input, gives 9.1 uA at tt, 8.2 uA at ss_cold and 9.5 uA at ff_hot (extracted), for 1.5 V/us into 6 pF at tt. The settling rows keep a wide margin all the same.
 
 ## Level shift and class-AB loops
 
-VDD - V(T) = Vsg(MP) - Vsg(Md). MP carries 12 uA in ten fingers of W 10 um, L 0.5 um. Md carries 2 uA at L 0.15 um with its body on its source, in its own n-well, which removes the body effect that would otherwise add about 50 mV to Vsg(Md).
+VDD - V(T) = Vsg(MP) - Vsg(Md). MP carries about 13 uA in ten fingers of W 10 um, L 0.5 um. Md carries 2 uA at L 0.15 um with its body on its source, in its own n-well, which removes the body effect that would otherwise add about 50 mV to Vsg(Md).
 
 The translinear loops are
 
     VDD - Vsg(d1) + Vsg(Md') - Vsg(d2) = VDD - Vsg(MP) + Vsg(Md) - Vsg(MABP)
     Vgs(d3) + Vgs(d4) = Vgs(MN) + Vgs(MABN)
 
-With Md' at the current density of Md and d2 at that of MABP, Vsg(MP) = Vsg(d1), so the idle current of MP is ten times the 1 uA of d1. The NMOS loop gives the same for MN and d3. The operating-point tables (Operating points, schematic) gives 12.7 uA at tt, 11.3 uA at ss, 85 C and 15.4 uA at ff, -40 C.
+With Md' at the current density of Md and d2 at that of MABP, Vsg(MP) = Vsg(d1), so the idle current of MP is its width ratio to d1, 100/14, times the 1 uA of d1, about 7 uA per uA. The NMOS loop gives the same for MN and d3. The operating-point tables (schematic) give 12.6 uA at tt, 10.4 uA at ss, 85 C and 17.2 uA at ff, -40 C, and the block bench of caebuf_classab gives 12.5 uA at tt (extracted).
 
 ## Output stage and compensation
 
 | Quantity | Equation | Value at tt |
 |---|---|---|
-| Output transconductance | gm_out = gm(MP) + gm(MN) | 228 + 288 = 516 uS |
-| Right half-plane zero | gm_out / (2 pi Cc) | 20 MHz, moved by Rz |
-| Nulling resistor | Rz > 1 / gm_out = 1.9 kohm | 11 kohm |
+| Output transconductance | gm_out = gm(MP) + gm(MN) | about 500 uS (228 + 288 uS at 12 uA in the first cut's operating point) |
+| Right half-plane zero | gm_out / (2 pi Cc) | near 26 MHz with 3 pF, moved by Rz |
+| Nulling resistor | Rz > 1 / gm_out = 2 kohm | 11 kohm |
 | Output pole | gm_out / (2 pi (CL + C1 + C1 CL / Cc)) | about 7 MHz |
 
-Each Miller branch is a 2 pF cap_mim_m3_1 (32 um by 31 um at 2 fF/um^2) in series with a res_high_po of W 0.69 um and L 24 um (325 ohm per square, about 11 kohm with its heads). A nulling resistor above 1/gm_out puts the zero in the left half-plane near p2. AC runs of the follower loop at tt with L of 4, 8, 24 and 40 um (about 2, 4, 11 and 19 kohm) gave a phase margin of 51, 55, 69 and 80 degrees. L 24 um was kept because a larger value lifts fu more than the margin needs.
+Each Miller branch is two cap_mim_m3_1 plates of 30 um by 25 um (1.5 pF each at 2 fF/um^2, 3 pF in all) with their bottom plates on OUT, in series with a res_high_po of W 0.69 um and L 24 um (325 ohm per square, about 11 kohm with its heads). A nulling resistor above 1/gm_out puts the zero in the left half-plane near p2. AC runs of the follower loop at tt with 2 pF branches and L of 4, 8, 24 and 40 um (about 2, 4, 11 and 19 kohm) gave a phase margin of 51, 55, 69 and 80 degrees. L 24 um was kept because a larger value lifts fu more than the margin needs. The capacitors went from 2 to 3 pF for the phase margin under mismatch at ff_hot (Design failures). The block bench of caebuf_output reads 3.18 pF and 11.8 kohm at tt (extracted).
 
 ## Bias
 
-Every current source is a multiple of one unit: nfet W 5 um, L 1 um at VBN, and pfet W 10 um, L 1 um at VBP, each 1 uA. The cascode gates come from diodes of W/L 1/16 (NMOS) and 1/32 (PMOS) of their cascodes' unit, which leave 0.1 to 0.2 V across the source below each cascode at the five corners.
+Every current source is a multiple of one unit: nfet W 5 um, L 1 um at VBN, and pfet W 10 um, L 1 um at VBP, each 1 uA, and the three reference devices are cascoded like the sources that they set. The cascode gates come from diodes of W/L 1/24 (NMOS, XMR5 at W 1 um, L 3 um) and 1/23 (PMOS, XMR7 at W 1.4 um, L 1 um) of their cascodes' unit, which leave 50 mV or more of saturation margin on each source below a cascode at the five corners (doc/operating_points.md).
 
 ## Supply current
 
-| Branch | Design |
-|---|---|
-| Bias (three branches) | 3 uA |
-| RFC stage | 8 uA |
-| Level shift, PMOS replica chain, NMOS stack | 6 uA |
-| Output idle | 12 uA |
-| Total | 29 uA |
+| Branch | Design | With the effective ratio of 2.4 and 12.6 uA idle |
+|---|---|---|
+| Bias (three branches from VDD; IREF comes from outside) | 3 uA | 3 uA |
+| RFC stage, 2 (1 + K) I_T / 4 | 8 uA | 6.8 uA |
+| Level shift, PMOS replica chain, NMOS stack | 6 uA | 6 uA |
+| Output idle | 13 uA | 12.6 uA |
+| Total | 30 uA | 28.4 uA |
 
-The iq bench gives 28.4 uA at tt on the schematic (`signoff run signoff/caebuf.toml`, row iq).
+The iq bench gives 29.0 uA at tt on the extracted core (`signoff run signoff/caebuf.toml`, row iq).
+
+## Design values of the block benches
+
+Each block of the core has a bench of its own in signoff/caebuf_core.toml, loaded by its next stage, at tt, ss_cold, ff_hot and the crossing ff_cold_lowvdd. Its limits are the project's own, set from the design values above with room for the corners.
+
+| Row | Design value | Limit | Reason for the limit |
+|---|---|---|---|
+| bias_sink, bias_source | 1 uA a unit | 0.9 to 1.1 uA | a unit 10% off moves every branch and the idle current with it |
+| rfc_gm | (1 + K) gm_h, about 80 uS | 40 uS or more | half the design value still gives fu above 1 MHz into 6 pF |
+| rfc_slew | K I_T, 12 uA (9 uA with the effective ratio) | 6 uA or more | 6 uA into 6 pF slews 0.5 V in 0.5 us, an eighth of the settling limit |
+| classab_vabp | 0.23 V or more | 0.1 V or more | the saturation voltage of the VABP sink |
+| classab_idle | 7 uA per uA of d1, about 13 uA | 8 to 22 uA | the output pole falls with gm_out below 8 uA; 22 uA of idle current and the 16.4 uA of the other branches stay under the 40 uA supply limit |
+| classab_headroom | VDD - V(T) of 0.25 V or more | 0.2 V or more | the fold source and its cascode above T each need about 0.1 V |
+| output_cc | 3 pF | 2.5 to 3.8 pF | 2 pF gave 53.6 degrees in the worst mismatch sample at ff_hot; the high capacitor corner reads 3.55 pF |
+| output_rz | 11 kohm | 8 to 15 kohm | about 4 kohm gave 55 degrees at tt and 19 kohm lifted fu more than the margin needs; the resistor corners read 9.8 and 13.3 kohm |
