@@ -388,6 +388,13 @@ def device_name(device):
     return device.path.split(".", 2)[-1].upper()
 
 
+def table_section(title, text, columns, names, rows):
+    """A section: its heading, a paragraph, and a table whose last columns are the corners."""
+    return [f"## {title}", "", text, "",
+            "| " + " | ".join(list(columns) + list(names)) + " |",
+            "|---" * (len(columns) + len(names)) + "|", *rows, ""]
+
+
 def ngspice_version():
     try:
         banner = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
@@ -401,8 +408,6 @@ def ngspice_version():
 
 def report(design, corners, results, version):
     names = [corner.name for corner in corners]
-    head = "| " + " | ".join(names) + " |"
-    rule = "|---" * len(names) + "|"
     failures = []
     out = []
 
@@ -518,57 +523,38 @@ def report(design, corners, results, version):
         out.append(f"Every amplifier device keeps the {1e3 * MARGIN_AIM:.0f} mV that the design aims at.")
     out.append("")
 
-    out.append("## Headroom")
-    out.append("")
-    out.append("Voltages are in volts. The level is that of INP and the input source, and the "
-               "V(INN) row gives the voltage that INN reached at each corner. I(MFP) / I(MFP + MFN) "
-               "is the share of the floating source's current that its pmos carries: below about "
-               "0.2 the pmos is near cut-off and node A becomes a slow pole of the recycling path.")
-    out.append("")
-    out.append("| Level | Condition | At least " + head)
-    out.append("|---|---|---" + rule)
-    out += rows
-    out.append("")
+    out += table_section(
+        "Headroom",
+        "Voltages are in volts. The level is that of INP and the input source, and the "
+        "V(INN) row gives the voltage that INN reached at each corner. I(MFP) / I(MFP + MFN) "
+        "is the share of the floating source's current that its pmos carries: below about "
+        "0.2 the pmos is near cut-off and node A becomes a slow pole of the recycling path.",
+        ("Level", "Condition", "At least"), names, rows)
 
-    out.append("## Input stage during a step")
-    out.append("")
-    out.append(
+    out += table_section(
+        "Input stage during a step",
         "At the first instant of a 0.5 V input step the output has not moved, so INN sits at the "
         f"new input level while INP stays at {APPLICATION_LEVEL:g} V and the whole tail current "
         "flows in one side of the pair. These runs hold INN at the level through 1 kohm with the "
-        "feedback network removed, and OUT rails against 100 kohm to the reference.")
-    out.append("")
-    out.append("| INN (V) | Condition | At least " + head)
-    out.append("|---|---|---" + rule)
-    out += step_rows
-    out.append("")
+        "feedback network removed, and OUT rails against 100 kohm to the reference.",
+        ("INN (V)", "Condition", "At least"), names, step_rows)
 
-    out.append("## Output idle current")
-    out.append("")
-    out.append(
+    out += table_section(
+        "Output idle current",
         f"The idle current is the drain current of the output devices of {OUTPUT_BLOCK}, read from "
         "each device's [id] in the kit's inner model, at the application's rest "
         f"({APPLICATION_LEVEL:g} V). The VDD pin current of the whole macro is given beside it. "
-        "Currents are in uA.")
-    out.append("")
-    out.append("| Current " + head)
-    out.append("|---" + rule)
-    out += current_rows
-    out.append("")
+        "Currents are in uA.",
+        ("Current",), names, current_rows)
 
-    out.append("## Saturation margins")
-    out.append("")
-    out.append(
+    out += table_section(
+        "Saturation margins",
         "The margin is |Vds| - |Vdsat| in mV, from [vds] and [vdsat] of each device's inner model, "
         f"at the application's rest ({APPLICATION_LEVEL:g} V) at each corner, and the least over "
         f"every corner and all three levels. A negative margin fails. The devices "
         f"of {SWITCH_BLOCK} are switches and logic, fully on or off in operation, and are listed "
-        "without a flag.")
-    out.append("")
-    out.append("| Block | Device | Type | W / L (um) | Least " + head)
-    out.append("|---|---|---|---|---" + rule)
-    out += saturation_rows
-    out.append("")
+        "without a flag.",
+        ("Block", "Device", "Type", "W / L (um)", "Least"), names, saturation_rows)
     if other_levels:
         out.append("Amplifier devices out of saturation at the other levels, margin in mV:")
         out.append("")

@@ -200,7 +200,6 @@ def crossings(build, output, schematic):
     body += ["", "## Figures", "", "| Crossing | Bench | Figures printed |", "|---|---|---|",
              *figure_rows, ""]
     output.write_text("\n".join(body))
-    return not missed
 
 
 def main(argv=None):
