@@ -22,12 +22,16 @@ cload out 0 10p
 
 .control
 set num_threads=1
+set filetype=binary
 save inn out vprobe#branch
 
 * loop vectors live in the constant plot so that they outlast each analysis
 let voltage_ratio = 0
 let ugb_hz = -1
 let phase_deg = 1000
+let plot_frequency = 0
+let plot_db = 0
+let plot_deg = 0
 
 * voltage injection
 ac dec 50 10 1g
@@ -53,6 +57,17 @@ if real(loop[0]) > 0 & loop_db[0] > 0 & ugb_hz > 0 & phase_deg < 360 & vecmax(la
   let ugb_mhz = ugb_hz/1e6
   let pm_deg = 180 + phase_deg
   print ugb_mhz pm_deg
+
+  * copy the loop curves to a new plot on a real frequency scale, because
+  * ngspice writes every vector as complex when the scale is complex
+  let plot_frequency = real(frequency)
+  let plot_db = loop_db
+  let plot_deg = loop_deg
+  setplot new
+  let frequency = plot_frequency
+  let loop_db = plot_db
+  let loop_deg = plot_deg
+  write ac.raw frequency loop_db loop_deg
 end
 .endc
 

@@ -40,6 +40,7 @@ xdut vdd 0 inp inn out en iref caebuf
 
 .control
 set num_threads=1
+set filetype=binary
 save out inp inn vdd
 
 * loop vectors live in the constant plot so that they outlast each analysis
@@ -48,9 +49,14 @@ let target_v = 0.15
 let points = 0
 let worst_error_v = 0
 let gain_min_db = 1000
+let targets = 0
+let gains = 0
 
 op
 let supply = v(vdd)
+* one slot more than the sweep can reach, trimmed to the points run below
+let targets = vector(floor((supply - 0.3)/0.05) + 2)
+let gains = vector(floor((supply - 0.3)/0.05) + 2)
 while target_v < supply - 0.15 + 1e-6
   alter vtarget dc = target_v
   op
@@ -63,6 +69,8 @@ while target_v < supply - 0.15 + 1e-6
   if gain_db < gain_min_db
     let gain_min_db = gain_db
   end
+  let targets[points] = target_v
+  let gains[points] = gain_db
   let points = points + 1
   let target_v = 0.15 + points*0.05
 end
@@ -70,6 +78,12 @@ end
 * print nothing when the servo missed a target or the sweep fell short
 if worst_error_v < 5e-3 & points = floor((supply - 0.3)/0.05 + 1e-6) + 1
   print gain_min_db
+
+  * gain curve for the datasheet
+  setplot new
+  let target = targets[0,points-1]
+  let gain_db = gains[0,points-1]
+  write aol.raw target gain_db
 end
 .endc
 

@@ -19,12 +19,16 @@ cload out 0 10p
 
 .control
 set num_threads=1
-noise v(out) vin lin 1 10k 10k
+set filetype=binary
+noise v(out) vin dec 10 1 10meg
 setplot noise1
-let density = inoise_spectrum
-if density > 0
+
+* 10 kHz is the 41st point of the sweep, and the figure is read there, not interpolated
+let density = inoise_spectrum[40]
+if abs(frequency[40]/1e4 - 1) < 1e-9 & density > 0
   let en_nv = density*1e9
   print en_nv
+  write noise.raw inoise_spectrum
 end
 .endc
 

@@ -43,7 +43,7 @@ class Raw:
         return None
 
 
-def read_raw(path):
+def read_raw(path, scale="time"):
     path = Path(path)
     try:
         content = path.read_bytes()
@@ -85,18 +85,25 @@ def read_raw(path):
             raise RawFileError(f"{path}: vector {name} appears twice")
         vectors[name] = table[:, column].copy()
 
-    time_names = [name for name, kind in variables if name == "time" or kind == "time"]
-    if not time_names:
-        raise RawFileError(f"{path}: no time vector (is this a transient?)")
-    if time_names[0] != "time":
-        vectors["time"] = vectors[time_names[0]]
-    time = vectors["time"]
-    steps = np.diff(time)
+    if scale == "time":
+        time_names = [name for name, kind in variables if name == "time" or kind == "time"]
+        if not time_names:
+            raise RawFileError(f"{path}: no time vector (is this a transient?)")
+        if time_names[0] != "time":
+            vectors["time"] = vectors[time_names[0]]
+        unit = " s"
+    else:
+        # sweeps other than time, such as the frequency of a noise run, must be the first vector
+        if names[0] != scale:
+            raise RawFileError(f"{path}: the first vector is {names[0]}, not {scale}")
+        unit = ""
+    sweep = vectors[scale]
+    steps = np.diff(sweep)
     if np.any(steps <= 0):
         index = int(np.argmax(steps <= 0))
         raise RawFileError(
-            f"{path}: time is not increasing at point {index + 1} "
-            f"({time[index]!r} s then {time[index + 1]!r} s)")
+            f"{path}: {scale} is not increasing at point {index + 1} "
+            f"({sweep[index]!r}{unit} then {sweep[index + 1]!r}{unit})")
 
     return Raw(str(path), fields.get("title", ""), fields.get("plotname", ""), names, vectors)
 

@@ -111,3 +111,21 @@ def test_bad_synthetic_raw(tmp_path, ascii, replace, message):
 def test_missing_file(tmp_path):
     with pytest.raises(RawFileError, match="no such file"):
         read_raw(tmp_path / "absent.raw")
+
+
+def test_frequency_scale(tmp_path):
+    path = synthetic(tmp_path / "noise.raw", replace={"\ttime\ttime": "\tfrequency\tfrequency"})
+    raw = read_raw(path, scale="frequency")
+    assert raw.names == ["frequency", "v(out)"]
+    assert raw["frequency"][-1] == pytest.approx(1e-6)
+
+
+@pytest.mark.parametrize("replace, message", [
+    ({"\ttime\ttime": "\tfrequency\tfrequency",
+      " 5\t5.000000000000000e-07": " 5\t3.000000000000000e-07"}, "frequency is not increasing"),
+    ({}, "first vector is time, not frequency"),
+])
+def test_bad_frequency_scale(tmp_path, replace, message):
+    path = synthetic(tmp_path / "bad.raw", ascii=True, replace=replace)
+    with pytest.raises(RawFileError, match=message):
+        read_raw(path, scale="frequency")
