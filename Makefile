@@ -7,7 +7,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 
 export PDK_ROOT
 
-.PHONY: all test pytest layout signoff pending results mismatch crossings
+.PHONY: all test pytest layout signoff pending results mismatch crossings plots
 
 all: layout
 
@@ -45,6 +45,9 @@ mismatch: layout
 
 crossings: layout
 	$(PYTHON) tools/sweeps.py crossings --output doc/crossings.md
+
+plots: layout
+	$(PYTHON) tools/plots.py --output doc/plots
 
 results:
 	$(PYTHON) tools/results_table.py --readme README.md
