@@ -20,6 +20,10 @@ class Raw:
     def time(self):
         return self.vectors["time"]
 
+    @property
+    def frequency(self):
+        return self.vectors["frequency"]
+
     def __contains__(self, name):
         return self._key(name) is not None
 
@@ -57,9 +61,13 @@ def read_raw(path, scale="time"):
 
     flags = fields.get("flags", "real").lower().split()
     if "complex" in flags:
-        raise RawFileError(f"{path}: complex data (an AC or noise plot) is not supported")
-    if "real" not in flags:
+        width = 2
+    elif "real" in flags:
+        width = 1
+    else:
         raise RawFileError(f"{path}: unknown Flags {fields['flags']!r}")
+    if width == 2 and scale == "time":
+        raise RawFileError(f"{path}: complex data, read it with its frequency scale")
 
     count = _count(path, fields, "No. Variables")
     points = _count(path, fields, "No. Points")
@@ -68,9 +76,9 @@ def read_raw(path, scale="time"):
             f"{path}: the header promises {count} variables and lists {len(variables)}")
 
     if section == "binary":
-        table = _binary_values(path, data, count, points)
+        table = _binary_values(path, data, count, points, width)
     else:
-        table = _ascii_values(path, data, count, points)
+        table = _ascii_values(path, data, count, points, width)
 
     bad = np.argwhere(~np.isfinite(table))
     if bad.size:
@@ -97,6 +105,11 @@ def read_raw(path, scale="time"):
         if names[0] != scale:
             raise RawFileError(f"{path}: the first vector is {names[0]}, not {scale}")
         unit = ""
+    # an AC plot stores its frequency as complex numbers with no imaginary part
+    if np.iscomplexobj(vectors[scale]):
+        if np.any(vectors[scale].imag != 0):
+            raise RawFileError(f"{path}: {scale} has an imaginary part")
+        vectors[scale] = vectors[scale].real.copy()
     sweep = vectors[scale]
     steps = np.diff(sweep)
     if np.any(steps <= 0):
@@ -174,8 +187,8 @@ def _count(path, fields, label):
     return int(value)
 
 
-def _binary_values(path, data, count, points):
-    expected = 8 * count * points
+def _binary_values(path, data, count, points, width):
+    expected = 8 * width * count * points
     if len(data) < expected:
         raise RawFileError(
             f"{path}: truncated, binary data holds {len(data)} bytes and the header promises "
@@ -184,10 +197,11 @@ def _binary_values(path, data, count, points):
         raise RawFileError(
             f"{path}: {len(data) - expected} bytes after the last of {points} points "
             f"(wrong No. Points, or more than one plot)")
-    return np.frombuffer(data[:expected], dtype="<f8").reshape(points, count).copy()
+    dtype = "<c16" if width == 2 else "<f8"
+    return np.frombuffer(data[:expected], dtype=dtype).reshape(points, count).copy()
 
 
-def _ascii_values(path, data, count, points):
+def _ascii_values(path, data, count, points, width):
     try:
         text = data.decode("ascii")
     except UnicodeDecodeError:
@@ -208,7 +222,7 @@ def _ascii_values(path, data, count, points):
     if not text[-1:].isspace():
         raise RawFileError(f"{path}: truncated, the last value is not terminated")
 
-    table = np.empty((points, count))
+    table = np.empty((points, count), dtype=complex if width == 2 else float)
     for point in range(points):
         base = point * (count + 1)
         if tokens[base] != str(point):
@@ -217,7 +231,10 @@ def _ascii_values(path, data, count, points):
         for column in range(count):
             token = tokens[base + 1 + column]
             try:
-                value = float(token)
+                parts = [float(part) for part in token.split(",")]
+                if len(parts) != width:
+                    raise ValueError
+                value = complex(*parts) if width == 2 else parts[0]
             except ValueError:
                 raise RawFileError(
                     f"{path}: value {token!r} at point {point}, variable {column} does not parse") from None
