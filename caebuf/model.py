@@ -56,20 +56,22 @@ class Buffer:
         return slew / RECYCLING * (RECYCLING - 1) / 2
 
     def branches(self, ve):
-        """The currents of the two folding cascodes, in V/s of the Miller node: M5 feeds
-        the summing mirror and M6 the Miller node, and neither can go below zero."""
-        share = 1 / (1 + math.exp(-max(-60.0, min(60.0, ve / self.slope_voltage))))
-        summing = self.slew_rise / RECYCLING * (RECYCLING * share - (1 - share))
-        direct = self.slew_fall / RECYCLING * (RECYCLING * (1 - share) - share)
-        return max(0.0, summing), max(0.0, direct)
+        """How far the currents of the two folding cascodes stand from their idle values,
+        in V/s of the Miller node: M5 feeds the summing mirror and M6 the Miller node,
+        and neither current can go below zero."""
+        # J (K s - (1 - s)) - J (K - 1) / 2 = J (K + 1) tanh(ve / 2 vt) / 2, free of cancellation
+        swing = (RECYCLING + 1) / 2 * math.tanh(ve / (2 * self.slope_voltage))
+        summing = max(-self.idle(self.slew_rise), self.slew_rise / RECYCLING * swing)
+        direct = max(-self.idle(self.slew_fall), -self.slew_fall / RECYCLING * swing)
+        return summing, direct
 
     def first_stage(self, ve, mirror=None):
-        """The current into the Miller node, each branch taken from its idle value; the
-        summing branch arrives through the mirror when its output is given."""
+        """The current into the Miller node; the summing branch arrives through the
+        mirror when the mirror's current is given."""
         summing, direct = self.branches(ve)
         if mirror is not None:
-            summing = mirror
-        return (summing - self.idle(self.slew_rise)) - (direct - self.idle(self.slew_fall))
+            summing = mirror - self.idle(self.slew_rise)
+        return summing - direct
 
     def check(self):
         for name in ("a0", "p1", "p2", "slew_rise", "slew_fall", "noise_white"):
@@ -151,7 +153,7 @@ class Circuit:
             return [buffer.first_stage(ve) - buffer.p1 * x1, buffer.p2 * (x1 - x2), 0.0]
 
         idle = buffer.idle(buffer.slew_rise)
-        summing, _ = buffer.branches(ve)
+        summing = idle + buffer.branches(ve)[0]
         speed = max(mirror, MIRROR_FLOOR * idle) / (idle * buffer.mirror_time)
         return [buffer.first_stage(ve, mirror) - buffer.p1 * x1, buffer.p2 * (x1 - x2),
                 (summing - mirror) * speed]
@@ -167,13 +169,13 @@ class Circuit:
             slope = (buffer.first_stage(ve + delta) - buffer.first_stage(ve - delta)) / (2 * delta)
             step = residual / (slope * beta + buffer.p1)
             output += step
-            if abs(step) < 1e-15:
+            if abs(step) < 1e-13:
                 return output
         raise ModelError(f"no rest point found for a source at {source} V")
 
     def rest(self, source):
         output = self.settled(source)
-        summing, _ = self.buffer.branches(self.error(output, source))
+        summing = self.buffer.idle(self.buffer.slew_rise) + self.buffer.branches(self.error(output, source))[0]
         return np.array([output, output, summing])
 
     def linear(self, state, source, tolerance=1e-3):

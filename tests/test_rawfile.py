@@ -129,3 +129,44 @@ def test_bad_frequency_scale(tmp_path, replace, message):
     path = synthetic(tmp_path / "bad.raw", ascii=True, replace=replace)
     with pytest.raises(RawFileError, match=message):
         read_raw(path, scale="frequency")
+
+
+@pytest.fixture(scope="module")
+def ngspice_ac(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rc_ac")
+    run_deck("rc_ac.sp", folder)
+    return folder / "rc_ac.raw", folder / "rc_ac_ascii.raw"
+
+
+@pytest.mark.parametrize("which", [0, 1])
+def test_ngspice_complex(ngspice_ac, which):
+    raw = read_raw(ngspice_ac[which], scale="frequency")
+    assert raw.names == ["frequency", "v(out)"]
+    corner = np.argmin(np.abs(raw.frequency - 1e6))
+    assert raw.frequency[corner] == pytest.approx(1e6)
+    assert abs(raw["out"][corner]) == pytest.approx(2 ** -0.5, rel=1e-6)
+    assert np.degrees(np.angle(raw["out"][corner])) == pytest.approx(-45, abs=1e-4)
+
+
+def test_complex_needs_frequency_scale(ngspice_ac):
+    with pytest.raises(RawFileError, match="frequency scale"):
+        read_raw(ngspice_ac[0])
+
+
+@pytest.mark.parametrize("which, keep", [(0, 0.5), (0, -8), (1, 0.5)])
+def test_truncated_complex_raw(ngspice_ac, tmp_path, which, keep):
+    content = ngspice_ac[which].read_bytes()
+    start = content.index(b"Binary:\n" if which == 0 else b"Values:\n") + 8
+    end = start + int(keep * (len(content) - start)) if keep > 0 else len(content) + keep
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(content[:end])
+    with pytest.raises(RawFileError, match="truncated"):
+        read_raw(cut, scale="frequency")
+
+
+def test_complex_value_without_imaginary_part(ngspice_ac, tmp_path):
+    content = ngspice_ac[1].read_bytes().replace(b",-9.999990000519228e-04", b"", 1)
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_bytes(content)
+    with pytest.raises(RawFileError, match="does not parse"):
+        read_raw(garbled, scale="frequency")
