@@ -7,7 +7,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 
 export PDK_ROOT
 
-.PHONY: all test pytest layout signoff pending results mismatch crossings plots
+.PHONY: all test pytest layout signoff pending results datasheet mismatch crossings plots
 
 all: layout
 
@@ -51,6 +51,9 @@ plots: layout
 
 results:
 	$(PYTHON) tools/results_table.py --readme README.md
+
+datasheet:
+	$(PYTHON) tools/datasheet.py --output doc/datasheet.md
 
 doc/layout.png: tools/layout_plot.py $(LAYOUT_CELLS:%=build/layout/%.gds)
 	$(PYTHON) tools/layout_plot.py --output $@

@@ -33,6 +33,8 @@ def read_values(values, run):
 
 
 def limit_text(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}"
     if "min" in row:
         return f"at least {row['min']:g}"
     if "max" in row:
@@ -40,28 +42,43 @@ def limit_text(row):
     return "none"
 
 
+def within(row, value):
+    return row.get("min", value) <= value <= row.get("max", value)
+
+
+def judge(row, found):
+    """Worst figure of a row over its corners and samples, as (where, value, source, status)."""
+    stretch = " (stretch)" if row.get("stretch") else ""
+    if not found:
+        return None, None, None, f"not measured{stretch}"
+
+    # the rows without a limit print an error or a noise, so their greatest figure is the worst
+    sense = "min" if "min" in row else "max"
+    where, value = worst({label: figure for label, (figure, _) in found.items()}, sense)
+    source = found[where][1]
+    if row["figure"].startswith("model."):
+        source = f"model fitted from the {source}"
+    if "min" not in row and "max" not in row:
+        return where, value, source, f"no limit{stretch}"
+
+    met = within(row, value)
+    missing = ""
+    if "samples" in row and "sigma" not in row.get("statistic", "") \
+            and len(found) < row["samples"]:
+        met = False
+        missing = f", {row['samples'] - len(found)} of {row['samples']} samples unmeasured"
+    return where, value, source, ("met" if met else "missed") + stretch + missing
+
+
 def table(rows, figures, run):
     lines = ["| Row | Limit | Worst | Unit | Where | Source | Status |",
              "|---|---|---|---|---|---|---|"]
     for row in rows:
-        sense = "min" if "min" in row else "max"
-        found = figures.get(row["name"])
-        if found and "min" not in row and "max" not in row:
-            raise SystemExit(f"row {row['name']} has figures but no limit to pick its worst by")
-        stretch = " (stretch)" if row.get("stretch") else ""
-        if not found:
+        where, value, source, status = judge(row, figures.get(row["name"]))
+        if value is None:
             lines.append(f"| {row['about']} | {limit_text(row)} | none | {row['unit']} | | | "
-                         f"not measured{stretch} |")
+                         f"{status} |")
             continue
-        where, value = worst({label: figure for label, (figure, _) in found.items()}, sense)
-        source = found[where][1]
-        met = value >= row["min"] if sense == "min" else value <= row["max"]
-        missing = ""
-        if "samples" in row and "sigma" not in row.get("statistic", "") \
-                and len(found) < row["samples"]:
-            met = False
-            missing = f", {row['samples'] - len(found)} of {row['samples']} samples unmeasured"
-        status = ("met" if met else "missed") + stretch + missing
         lines.append(f"| {row['about']} | {limit_text(row)} | {value:.4g} | {row['unit']} | "
                      f"{where} | {source} | {status} |")
     lines.append("")

@@ -1,0 +1,82 @@
+import json
+
+import pytest
+
+from tools.datasheet import (DatasheetError, characteristics, model_table, read_pending,
+                             read_report, replace_blocks)
+from tools.results_table import judge
+
+ROW = {"name": "pm", "about": "Phase margin", "figure": "ac.pm_deg", "min": 55, "unit": "deg"}
+
+
+def report_of(figures):
+    return {"figures": figures, "date": "2026-01-01 00:00 UTC", "netlists": "on the extracted core"}
+
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="report.json is missing"):
+        read_report(tmp_path, "caebuf")
+
+
+def test_report_of_another_configuration_fails(tmp_path):
+    (tmp_path / "report.json").write_text(json.dumps({"name": "caebuf_core", "checks": {"spec": {}}}))
+    with pytest.raises(DatasheetError, match="not caebuf"):
+        read_report(tmp_path, "caebuf")
+
+
+def test_missing_marker_fails():
+    with pytest.raises(DatasheetError, match="no area block"):
+        replace_blocks("# Caebuf\n", {"area": "| a |"}, "datasheet.md")
+
+
+def test_block_is_replaced_between_its_markers():
+    text = ("x\n<!-- area: written by tools/datasheet.py -->\nold\n<!-- end of area -->\ny\n")
+    assert replace_blocks(text, {"area": "new"}, "datasheet.md") == text.replace("old", "new")
+
+
+def test_row_without_figure_or_pending_reason_fails():
+    with pytest.raises(DatasheetError, match="no figure and no entry"):
+        characteristics([ROW], {}, report_of({}), {})
+
+
+def test_row_without_figure_but_pending_is_not_measured():
+    text = characteristics([ROW], {}, report_of({}), {"caebuf:spec:pm": "bench not built"})
+    assert "| not measured |" in text
+
+
+def test_missed_row_needs_a_pending_reason():
+    figures = {"pm": {"tt": (50.0, "extracted core")}}
+    with pytest.raises(DatasheetError, match="missed and has no reason"):
+        characteristics([ROW], figures, report_of({"spec.pm": 50.0}), {})
+
+
+def test_values_from_another_run_fail():
+    figures = {"pm": {"tt": (60.0, "extracted core"), "ff_hot": (58.0, "extracted core")}}
+    with pytest.raises(DatasheetError, match="different runs"):
+        characteristics([ROW], figures, report_of({"spec.pm": 61.0}), {})
+
+
+def test_model_parameter_missing_at_a_corner_fails(tmp_path):
+    for corner, text in (("tt", "a0_db = 100\n"), ("ss_hot", "gbw_mhz = 1.5\n")):
+        folder = tmp_path / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+    with pytest.raises(DatasheetError, match="printed no a0_db at ss_hot"):
+        model_table(tmp_path, ["tt", "ss_hot"], report_of({}))
+
+
+def test_pending_rows_keep_their_reason(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("caebuf:spec:pm  too low at ff_hot; see the review\n\nmodel  not built\n")
+    assert read_pending(path) == {"caebuf:spec:pm": "too low at ff_hot; see the review",
+                                  "model": "not built"}
+
+
+@pytest.mark.parametrize("found", [
+    {"tt": (1e-9, "extracted core"), "ss_hot": (3e-9, "extracted core")},
+    {"ss_hot": (3e-9, "extracted core"), "tt": (1e-9, "extracted core")},
+])
+def test_row_without_limit_takes_its_greatest_figure(found):
+    row = {"name": "frame_error", "figure": "model.frame_error_lsb", "stretch": True}
+    assert judge(row, found) == ("ss_hot", 3e-9, "model fitted from the extracted core",
+                                 "no limit (stretch)")

@@ -1,0 +1,383 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import math
+import re
+import sys
+import tomllib
+from datetime import datetime, timezone
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from caebuf.netlists import extracted_cells  # noqa: E402
+from tools.results_table import judge, limit_text, read_rows, read_values, within  # noqa: E402
+
+MODELS_RUN = "build/signoff/caebuf"
+CORE_RUN = "build/signoff/caebuf_core"
+LIMITS = "signoff/caebuf.limits.toml"
+CORE_CONFIG = "signoff/caebuf_core.toml"
+PENDING = "signoff/pending"
+MISMATCH = "doc/mismatch.md"
+CROSSINGS = "doc/crossings.md"
+MODELS_COMMAND = "`signoff run signoff/caebuf.toml`"
+CORE_COMMAND = "`signoff run signoff/caebuf_core.toml`"
+
+MODEL_PARAMETERS = (
+    ("a0_db", "Open-loop gain A0", "dB"),
+    ("gbw_mhz", "Gain-bandwidth product", "MHz"),
+    ("p2_mhz", "Second pole p2", "MHz"),
+    ("zero_mhz", "Zero, as fitted", "MHz"),
+    ("slew_rise_v_us", "Slew rate SR+", "V/us"),
+    ("slew_fall_v_us", "Slew rate SR-", "V/us"),
+    ("mirror_ns", "Recycling mirror time constant", "ns"),
+    ("vos_mv", "Input offset", "mV"),
+    ("noise_white_nv", "White input noise density", "nV/rtHz"),
+    ("flicker_corner_khz", "Flicker noise corner", "kHz"),
+    ("flicker_slope", "Flicker noise slope", ""),
+    ("model_rise_us", "0.1% settling of the rising step, model", "us"),
+    ("model_fall_us", "0.1% settling of the falling step, model", "us"),
+    ("transistor_rise_us", "0.1% settling of the rising step, transistors", "us"),
+    ("transistor_fall_us", "0.1% settling of the falling step, transistors", "us"),
+    ("settle_error_pct", "Settling-time error of the model", "%"),
+    ("frame_error_lsb", "Worst frame settling error, 10-bit LSB", "LSB"),
+    ("noise_uvrms", "Output noise over the ADC band", "uVrms"),
+)
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+def number(value):
+    if value == 0:
+        return "0"
+    return f"{value:#.4g}".removesuffix(".")
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+# inputs
+
+def read_report(run, name):
+    path = run / "report.json"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing; run `signoff run signoff/{name}.toml` first")
+    try:
+        report = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    if report.get("name") != name:
+        raise DatasheetError(f"{path} is the report of {report.get('name')!r}, not {name}")
+    if "spec" not in report.get("checks", {}):
+        raise DatasheetError(f"{path} has no spec check")
+    stamp = datetime.fromtimestamp(path.stat().st_mtime, timezone.utc)
+    report["date"] = stamp.strftime("%Y-%m-%d %H:%M UTC")
+    return report
+
+
+def read_figures(run):
+    path = run / "spec" / "values.csv"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    try:
+        return read_values(path, run)
+    except (KeyError, ValueError) as error:
+        raise DatasheetError(f"{path}: unreadable ({error})") from None
+
+
+def read_pending(path):
+    items = {}
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, *reason = line.split(maxsplit=1)
+        items[key] = reason[0].strip() if reason else ""
+    return items
+
+
+def pending_reason(pending, config, name):
+    for key in (f"{config}:spec:{name}", name):
+        if key in pending:
+            return pending[key]
+    return None
+
+
+def corner_names(config):
+    names = [corner["name"] for corner in config.get("corner", [])]
+    if not names:
+        raise DatasheetError("no [[corner]] in the configuration")
+    return names
+
+
+def read_model_log(path):
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        try:
+            figures[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise DatasheetError(f"{path}: {line.strip()!r} is not a number") from None
+    return figures
+
+
+def netlist_sentence(run):
+    extracted = extracted_cells(run)
+    schematic = sorted(path.name.removesuffix(".schematic.spice")
+                       for path in (run / "netlists").glob("*.schematic.spice"))
+    if not extracted:
+        return "on the schematic netlists"
+    words = f"on the extracted core ({', '.join(extracted)} extracted by Magic"
+    if schematic:
+        words += f", {', '.join(schematic)} from its schematic"
+    return words + ")"
+
+
+# generated blocks
+
+def corner_definitions(limits):
+    lines = []
+    for corner in limits.get("corner", []):
+        passives = corner.get("res", "typical")
+        if corner.get("cap", passives) != passives:
+            passives = f"resistors {passives}, capacitors {corner['cap']}"
+        lines.append((corner["name"], corner["process"], f"{corner['vdd']:g}",
+                      f"{corner['temp']:g}", passives))
+    if not lines:
+        raise DatasheetError(f"{LIMITS} has no [[corner]]")
+    return table(("Corner", "Process", "VDD (V)", "Temperature (C)", "Resistors and capacitors"),
+                 lines)
+
+
+def characteristics(rows, figures, report, pending):
+    run = f"{MODELS_COMMAND}, {report['date']}"
+    lines = []
+    for row in rows:
+        found = figures.get(row["name"])
+        reported = report["figures"].get(f"spec.{row['name']}")
+        where, value, source, status = judge(row, found)
+        if value is None:
+            if reported is not None:
+                raise DatasheetError(f"row {row['name']}: report.json has a figure that "
+                                     f"values.csv lacks, so the two are from different runs")
+            if pending_reason(pending, "caebuf", row["name"]) is None:
+                raise DatasheetError(f"row {row['name']} has no figure and no entry in {PENDING}")
+            lines.append((row["about"], limit_text(row), "none", row["unit"], "", "", run, status))
+            continue
+
+        if reported is None:
+            raise DatasheetError(f"row {row['name']}: report.json has no figure spec.{row['name']}")
+        if ("min" in row or "max" in row) and not math.isclose(reported, value, rel_tol=1e-4):
+            raise DatasheetError(f"row {row['name']}: {value:g} in values.csv against {reported:g} "
+                                 f"in report.json, so the two are from different runs")
+        if status.startswith("missed") and pending_reason(pending, "caebuf", row["name"]) is None:
+            raise DatasheetError(f"row {row['name']} is missed and has no reason in {PENDING}")
+        lines.append((row["about"], limit_text(row), number(value), row["unit"], where, source,
+                      run, status))
+
+    header = ("Row", "Limit", "Worst", "Unit", "Where", "Source", "Run", "Status")
+    return (f"Worst figure of each row of the specification over its corners and samples, from "
+            f"{MODELS_COMMAND} of {report['date']}, {report['netlists']}.\n\n"
+            + table(header, lines))
+
+
+def corner_table(rows, figures, corners, report):
+    lines = []
+    for row in rows:
+        if "samples" in row or "corners" in row:
+            continue
+        found = figures.get(row["name"], {})
+        missing = [corner for corner in corners if corner not in found]
+        if missing:
+            raise DatasheetError(f"row {row['name']} has no figure at {', '.join(missing)}")
+        lines.append((row["about"], row["unit"],
+                      *(number(found[corner][0]) for corner in corners)))
+
+    return (f"Figures of the rows that are judged at every corner, from {MODELS_COMMAND} of "
+            f"{report['date']}, {report['netlists']}. The model rows come from the "
+            f"model fitted at each corner.\n\n" + table(("Row", "Unit", *corners), lines))
+
+
+def model_table(run, corners, report):
+    logs = {corner: read_model_log(run / "spec" / "model" / corner / "command.log")
+            for corner in corners}
+    lines = []
+    for name, about, unit in MODEL_PARAMETERS:
+        missing = [corner for corner in corners if name not in logs[corner]]
+        if missing:
+            raise DatasheetError(f"the model bench printed no {name} at {', '.join(missing)}")
+        values = [logs[corner][name] for corner in corners]
+        if not all(math.isfinite(value) for value in values):
+            raise DatasheetError(f"the model bench printed {name} = {values} over {corners}")
+        lines.append((about, unit, *(number(value) for value in values)))
+
+    return (f"Parameters fitted by the model bench of {MODELS_COMMAND} of {report['date']} at "
+            f"each corner, from block benches {report['netlists']}, and the "
+            f"figures of the model run with them.\n\n"
+            + table(("Parameter", "Unit", *corners), lines))
+
+
+def block_table(config, figures, report):
+    corners = corner_names(config)
+    lines = []
+    for row in config.get("spec", []):
+        found = figures.get(row["name"], {})
+        missing = [corner for corner in corners if corner not in found]
+        if missing:
+            raise DatasheetError(f"core row {row['name']} has no figure at {', '.join(missing)}")
+        if f"spec.{row['name']}" not in report["figures"]:
+            raise DatasheetError(f"core row {row['name']}: report.json has no figure")
+        met = all(within(row, found[corner][0]) for corner in corners)
+        lines.append((row["cell"], row["about"], limit_text(row), row["unit"],
+                      *(number(found[corner][0]) for corner in corners),
+                      "met" if met else "missed"))
+
+    return (f"Rows of each drawn block simulated alone, loaded by its next stage, on the netlist "
+            f"that Magic extracts from its layout, from {CORE_COMMAND} of {report['date']}. The "
+            f"limits are the project's own (Hand calculations, Design values of the block "
+            f"benches).\n\n"
+            + table(("Block", "Row", "Limit", "Unit", *corners, "Status"), lines))
+
+
+def area_table(config, report):
+    cells = config.get("library", {}).get("cells", [])
+    if not cells:
+        raise DatasheetError(f"{CORE_CONFIG} lists no cells")
+    items = {check: {item["name"]: item["status"] for item in report["checks"].get(check, {})
+                     .get("items", [])} for check in ("drc", "lvs")}
+    lines = []
+    total = 0.0
+    for cell in cells:
+        area = report["figures"].get(f"{cell}.area_um2")
+        if area is None:
+            raise DatasheetError(f"the core report has no {cell}.area_um2")
+        missing = [check for check in items if cell not in items[check]]
+        if missing:
+            raise DatasheetError(f"the core report has no {' or '.join(missing)} item for {cell}")
+        total += area
+        lines.append((cell, f"{area:.0f}", items["drc"][cell], items["lvs"][cell]))
+    lines.append(("Total of the drawn cells", f"{total:.0f}", "", ""))
+
+    return (f"Area of each drawn cell as the lvs check measures it, with the DRC and LVS results, "
+            f"from {CORE_COMMAND} of {report['date']}.\n\n"
+            + table(("Cell", "Area (um^2)", "DRC", "LVS"), lines))
+
+
+def pending_table(pending):
+    if not pending:
+        return "signoff/pending lists no open item."
+    return table(("Item", "Reason"), [(f"`{key}`", reason) for key, reason in pending.items()])
+
+
+def tables_of(text):
+    found = []
+    current = []
+    for line in text.splitlines() + [""]:
+        if line.startswith("|"):
+            current.append(line)
+        elif current:
+            found.append("\n".join(current))
+            current = []
+    return found
+
+
+def provenance(text, path):
+    first = text.strip().split("\n\n", 1)[0]
+    match = re.match(r"Written by \S+ through (`[^`]+`)\. (.*)", first, re.S)
+    if not match:
+        raise DatasheetError(f"{path} does not begin by naming the run that wrote it")
+    return match.group(1), match.group(2).strip()
+
+
+def copied(path, title, keep):
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    text = path.read_text()
+    command, run = provenance(text, path)
+    tables = tables_of(text)
+    if len(tables) < keep:
+        raise DatasheetError(f"{path} holds {len(tables)} tables, fewer than {keep}")
+    return (f"Copied from [{title}]({path.name}), which {command} writes. {run}\n\n"
+            + "\n\n".join(tables[:keep]))
+
+
+def crossings_block(path):
+    text = path.read_text() if path.is_file() else ""
+    result = re.search(r"^## Result\n\n(.+?)\n", text, re.M)
+    if not result:
+        raise DatasheetError(f"{path} has no Result section")
+    return (copied(path, "Corner crossings", 1) + f"\n\n{result.group(1)} The figures of each "
+            f"bench at each crossing are in [Corner crossings](crossings.md), section Figures.")
+
+
+# markers
+
+def replace_blocks(text, blocks, path):
+    for name, body in blocks.items():
+        begin = f"<!-- {name}: written by tools/datasheet.py -->"
+        end = f"<!-- end of {name} -->"
+        pattern = re.compile(re.escape(begin) + ".*?" + re.escape(end), re.S)
+        if not pattern.search(text):
+            raise DatasheetError(f"{path} has no {name} block ({begin} ... {end})")
+        text = pattern.sub(lambda _: f"{begin}\n{body}\n{end}", text)
+    return text
+
+
+def build(root):
+    limits = tomllib.loads((root / LIMITS).read_text())
+    core = tomllib.loads((root / CORE_CONFIG).read_text())
+    pending = read_pending(root / PENDING)
+    models_run = root / MODELS_RUN
+    core_run = root / CORE_RUN
+
+    report = read_report(models_run, "caebuf")
+    report["netlists"] = netlist_sentence(models_run)
+    core_report = read_report(core_run, "caebuf_core")
+    rows = read_rows(root / LIMITS)
+    figures = read_figures(models_run)
+    corners = corner_names(limits)
+
+    return {
+        "corner definitions": corner_definitions(limits),
+        "characteristics": characteristics(rows, figures, report, pending),
+        "corners": corner_table(rows, figures, corners, report),
+        "model": model_table(models_run, corners, report),
+        "blocks": block_table(core, read_figures(core_run), core_report),
+        "area": area_table(core, core_report),
+        "mismatch": copied(root / MISMATCH, "Mismatch over corners", 1),
+        "crossings": crossings_block(root / CROSSINGS),
+        "pending": pending_table(pending),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="tools/datasheet.py")
+    parser.add_argument("--output", type=Path, default=ROOT / "doc" / "datasheet.md")
+    options = parser.parse_args(argv)
+
+    # every table is built before the file is touched, so a failure leaves it as it was
+    try:
+        blocks = build(ROOT)
+        text = replace_blocks(options.output.read_text(), blocks, options.output)
+    except (DatasheetError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"tools/datasheet.py: {error}", file=sys.stderr)
+        return 1
+    except KeyError as error:
+        print(f"tools/datasheet.py: an entry lacks the key {error}", file=sys.stderr)
+        return 1
+    options.output.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

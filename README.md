@@ -36,7 +36,7 @@ In its application the buffer is an inverting gain of -1 around 0.9 V, with two 
 
 ## Results
 
-All figures below are from the extracted core: caebuf_bias, caebuf_rfc, caebuf_classab and caebuf_output are simulated from the netlists that Magic extracts from their layout, with the estimated loads of the wires between the blocks in the top cell, and caebuf_pd, not drawn yet, from its schematic. Rows that are not met are listed in signoff/pending with their reason. doc/design_review.rst gives the same rows on the schematic where they differ.
+All figures below are from the extracted core, and those of the model rows from the model fitted to it. In the extracted core, caebuf_bias, caebuf_rfc, caebuf_classab and caebuf_output are simulated from the netlists that Magic extracts from their layout, with the estimated loads of the wires between the blocks in the top cell, and caebuf_pd, not drawn yet, from its schematic. Rows that are not met are listed in signoff/pending with their reason. doc/design_review.rst gives the same rows on the schematic where they differ.
 
 <!-- results: written by tools/results_table.py -->
 | Row | Limit | Worst | Unit | Where | Source | Status |
@@ -49,14 +49,14 @@ All figures below are from the extracted core: caebuf_bias, caebuf_rfc, caebuf_c
 | Wake-up from EN to 0.1% settling | at most 10 | 1.42 | us | ff_cold | extracted core | met |
 | Power-down supply current, EN low, reference stopped | at most 300 | 0.3388 | nA | ff_hot | extracted core | met |
 | Quiescent supply current | at most 40 | 29.01 | uA | tt | extracted core | met |
-| Model against transistors, 0.1% settling time of the 0.5 V step | at most 15 | none | % | | | not measured |
+| Model against transistors, 0.1% settling time of the 0.5 V step | at most 15 | 43.14 | % | ff_hot | model fitted from the extracted core | missed |
 | Settling to 0.1% of a 0.5 V step, every mismatch sample | at most 4 | 1.266 | us | tt sample 8 | extracted core | met |
 | Phase margin into 10 pF, every mismatch sample | at least 55 | 73.26 | deg | tt sample 2 | extracted core | met |
 | Quiescent supply current, every mismatch sample | at most 40 | 32.88 | uA | tt sample 3 | extracted core | met |
 | Input offset sigma, untrimmed | at most 3 | 3.946 | mV | tt, sigma of 30 samples | extracted core | missed (stretch) |
 | Input-referred noise at 10 kHz | at most 80 | 183.4 | nV/rtHz | tt | extracted core | missed (stretch) |
-| Model: settling error at the end of a 5 us window over a frame, 10-bit LSB | none | none | LSB | | | not measured (stretch) |
-| Model: output noise integrated over the ADC band | none | none | uVrms | | | not measured (stretch) |
+| Model: settling error at the end of a 5 us window over a frame, 10-bit LSB | none | 3.005e-09 | LSB | ss_hot | model fitted from the extracted core | no limit (stretch) |
+| Model: output noise integrated over the ADC band | none | 114.3 | uVrms | ss_hot | model fitted from the extracted core | no limit (stretch) |
 
 Worst figure of each row over its corners and samples, from `signoff run signoff/caebuf.toml`.
 <!-- end of results -->
@@ -73,6 +73,7 @@ Worst figure of each row over its corners and samples, from `signoff run signoff
 | `make plots` | the ac, step, wake and aol benches at the five corners and the noise bench at tt through `signoff sim`, drawn into doc/plots/ |
 | `make doc/layout.png` | draws the four built cells into doc/layout.png |
 | `make results` | rewrites the table above from the last sign-off run |
+| `make datasheet` | rewrites the generated tables of doc/datasheet.md from the last sign-off runs of both configurations, signoff/pending, doc/mismatch.md and doc/crossings.md |
 
 signoff/caebuf.toml signs off the macro against the specification's rows, on the extracted core. signoff/caebuf_core.toml signs off the four drawn cells: DRC and LVS in Magic and netgen, the area of each, and one bench for each block alone, loaded by its next stage, at tt, ss_cold, ff_hot and the crossing ff_cold_lowvdd, with limits of the project's own (Hand calculations, Design values of the block benches).
 
@@ -82,6 +83,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 | File | Contents |
 |---|---|
+| doc/datasheet.md | the datasheet: ports, operating conditions, every row of the specification with its source, the model's parameters at each corner, the block rows, area, plots and what was not run |
 | doc/hand_calculations.md | sizing of the RFC stage, the class-AB loops, the compensation and the block benches' design values |
 | doc/operating_points.md | headroom, idle current and saturation margins at the five corners and three levels, generated (schematic) |
 | doc/mismatch.md | phase margin and supply current over 30 mismatch samples at each corner, generated (extracted core) |
@@ -90,4 +92,4 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | doc/layout.png | the four drawn cells, generated from the built GDS |
 | doc/design_review.rst | review findings with their fixes and the tests that cover them |
 | doc/failures.md | design failures met, with cause and fix |
-| doc/model.md | definitions for the behavioural model, not built yet |
+| doc/model.md | the behavioural model: its equations, its fit from the block benches and the recorded attempts |

@@ -1,0 +1,273 @@
+# Caebuf datasheet
+
+Caebuf is a micropower rail-to-rail output buffer hard macro on SKY130 for the readout channel of a sensor chip. It drives the 10 pF sampling capacitor of an ADC in an inverting gain of -1, and it sleeps at leakage between frames when EN is low. The circuit is built from the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po devices.
+
+A recycling folded-cascode input stage with an NMOS pair in four halves and cross-coupled PMOS mirrors of ratio K = 3 drives a common-source class-AB output stage. The output devices are biased through a level-shifted floating class-AB control of the Monticelli type, whose translinear loops set the idle current and hold the idle device at a minimum current when the other drives the load. Two Miller capacitors with nulling resistors, one to the first-stage node T and one to VGN, split the poles. A wide-swing cascode bias block derives every bias from the 1 uA reference current into IREF.
+
+## Block diagram
+
+```
+        IREF                          EN
+          |                            |
+    +-----------+  VBN VBNC     +-------------+
+    | bias      |  VBP VBPC     | power-down  |--- clamps on bias, cascode
+    | caebuf_   |-------------->| caebuf_pd   |    and gate nodes
+    | bias      |               +-------------+
+    +-----------+
+          |
+INP --+-----------+   A, B    +-----------+  VGP  +-------------+
+      | RFC stage |---------->| class-AB  |------>| output      |--+-- OUT
+INN --+ caebuf_   |  T, VGN   | control   |  VGN  | caebuf_     |  |
+      | rfc       |<--------->| caebuf_   |------>| output      |  |
+      +-----------+           | classab   |       | Cc, Rz      |<-+
+                              +-----------+       +-------------+
+```
+
+| Block | Cell | Function |
+|---|---|---|
+| Bias distribution | caebuf_bias | derives VBN, VBNC, VBP and VBPC from IREF, with cascoded references |
+| RFC input stage | caebuf_rfc | input pair in four halves, recycling mirrors, folded cascodes and the summing branch |
+| Class-AB control | caebuf_classab | floating class-AB pair, level shift from T to VGP, replica chains for VABP and VABN |
+| Output stage | caebuf_output | common-source output devices, two Miller capacitors with nulling resistors |
+| Power-down | caebuf_pd | enable buffer and the clamps of every bias, cascode and gate node |
+
+The top cell `caebuf` only connects the five blocks and carries the estimated loads of the wires between them.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | supply | 0 V |
+| INP | input | non-inverting input, held at the 0.9 V reference in the application |
+| INN | input | inverting input, the summing node of the feedback resistors |
+| OUT | output | drives 10 pF and the feedback path, high-impedance when EN is low |
+| EN | input | enable, active high, CMOS levels referred to VDD and VSS |
+| IREF | input | 1 uA reference current into the macro, stopped by the system in sleep |
+
+## Operating conditions
+
+| Parameter | Condition |
+|---|---|
+| Supply VDD | 1.62 to 1.98 V |
+| Temperature | -40 to 85 C |
+| Reference current into IREF | 1 uA, running before EN rises |
+| Load on OUT | 10 pF to VSS, in parallel with the feedback resistor |
+| Application | inverting gain of -1 around 0.9 V, input and feedback resistors of 100 kohm each (res_high_po, W 0.69 um, L 211.21 um) |
+| Signal source | 1 kohm source resistance, 10 ns edges |
+| EN | high (VDD) to enable, low (VSS) to power down |
+
+Every row is judged at the five corners of the specification unless it names its own.
+
+<!-- corner definitions: written by tools/datasheet.py -->
+| Corner | Process | VDD (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 | 27 | typical |
+| ss_cold | ss | 1.62 | -40 | high |
+| ss_hot | ss | 1.62 | 85 | high |
+| ff_hot | ff | 1.98 | 85 | low |
+| ff_cold | ff | 1.98 | -40 | low |
+<!-- end of corner definitions -->
+
+## Operation
+
+With EN high and the reference running, the buffer holds OUT at the inverted input about the 0.9 V reference. The input common mode stays at the reference, so the input stage sees a fixed level. The open-loop gain row covers outputs from 0.15 V to VDD - 0.15 V.
+
+When EN is low, the enable buffer in caebuf_pd clamps VBN, VBNC, VABN, VGN and B to VSS and VBP, VBPC, VABP, T and VGP to VDD. Every clamp goes to the rail that turns its devices off, so both output devices are off and OUT is high-impedance. IREF is clamped through VBN, and a reference that is left running flows to VSS rather than through VDD. The power-down current is specified with the reference stopped, counting only the VDD pin.
+
+The wake-up time runs from the rising edge of EN until OUT stays within 0.1% of its final step. It assumes that the system starts the reference current before EN rises.
+
+## Electrical characteristics
+
+The source column says which netlist each figure comes from. The extracted core is the macro with caebuf_bias, caebuf_rfc, caebuf_classab and caebuf_output simulated from the netlists that Magic extracts from their layout (capacitance only), the wires between them as estimated loads, and caebuf_pd from its schematic. Model rows come from the Python model with its parameters fitted from block benches of the extracted core at the same corner. The specification names the schematic for the quiescent current, the offset and the noise. These rows are given on the extracted core like the others, and the open items below quote the schematic figures of the offset and the noise beside the extracted ones.
+
+<!-- characteristics: written by tools/datasheet.py -->
+Worst figure of each row of the specification over its corners and samples, from `signoff run signoff/caebuf.toml` of 2026-12-25 12:54 UTC, on the extracted core (caebuf_bias, caebuf_classab, caebuf_output, caebuf_rfc extracted by Magic, caebuf_pd from its schematic).
+
+| Row | Limit | Worst | Unit | Where | Source | Run | Status |
+|---|---|---|---|---|---|---|---|
+| Unity-gain bandwidth into 10 pF | at least 1 | 1.594 | MHz | ss_hot | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 12:54 UTC | met |
+| Phase margin into 10 pF | at least 55 | 72.06 | deg | ff_hot | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 12:54 UTC | met |
+| Settling to 0.1% of a 0.5 V step, gain -1, typical corner | at most 4 | 1.140 | us | tt | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 12:54 UTC | met |
+| Settling to 0.1% of a 0.5 V step, gain -1 | at most 4 | 1.386 | us | ss_hot | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 12:54 UTC | met |
+| Open-loop gain, outputs 0.15 V to VDD - 0.15 V, 100 kohm to mid-rail | at least 70 | 87.43 | dB | ss_hot | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 12:54 UTC | met |
+| Wake-up from EN to 0.1% settling | at most 10 | 1.420 | us | ff_cold | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 12:54 UTC | met |
+| Power-down supply current, EN low, reference stopped | at most 300 | 0.3388 | nA | ff_hot | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 12:54 UTC | met |
+| Quiescent supply current | at most 40 | 29.01 | uA | tt | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 12:54 UTC | met |
+| Model against transistors, 0.1% settling time of the 0.5 V step | at most 15 | 43.14 | % | ff_hot | model fitted from the extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 12:54 UTC | missed |
+| Settling to 0.1% of a 0.5 V step, every mismatch sample | at most 4 | 1.266 | us | tt sample 8 | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 12:54 UTC | met |
+| Phase margin into 10 pF, every mismatch sample | at least 55 | 73.26 | deg | tt sample 2 | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 12:54 UTC | met |
+| Quiescent supply current, every mismatch sample | at most 40 | 32.88 | uA | tt sample 3 | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 12:54 UTC | met |
+| Input offset sigma, untrimmed | at most 3 | 3.946 | mV | tt, sigma of 30 samples | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 12:54 UTC | missed (stretch) |
+| Input-referred noise at 10 kHz | at most 80 | 183.4 | nV/rtHz | tt | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 12:54 UTC | missed (stretch) |
+| Model: settling error at the end of a 5 us window over a frame, 10-bit LSB | none | 3.005e-09 | LSB | ss_hot | model fitted from the extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 12:54 UTC | no limit (stretch) |
+| Model: output noise integrated over the ADC band | none | 114.3 | uVrms | ss_hot | model fitted from the extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 12:54 UTC | no limit (stretch) |
+<!-- end of characteristics -->
+
+### Figures at each corner
+
+<!-- corners: written by tools/datasheet.py -->
+Figures of the rows that are judged at every corner, from `signoff run signoff/caebuf.toml` of 2026-12-25 12:54 UTC, on the extracted core (caebuf_bias, caebuf_classab, caebuf_output, caebuf_rfc extracted by Magic, caebuf_pd from its schematic). The model rows come from the model fitted at each corner.
+
+| Row | Unit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| Unity-gain bandwidth into 10 pF | MHz | 1.981 | 2.013 | 1.594 | 1.980 | 2.444 |
+| Phase margin into 10 pF | deg | 79.44 | 88.34 | 78.98 | 72.06 | 79.97 |
+| Settling to 0.1% of a 0.5 V step, gain -1 | us | 1.140 | 1.319 | 1.386 | 1.001 | 0.9668 |
+| Open-loop gain, outputs 0.15 V to VDD - 0.15 V, 100 kohm to mid-rail | dB | 94.94 | 95.27 | 87.43 | 95.83 | 99.94 |
+| Wake-up from EN to 0.1% settling | us | 0.9814 | 1.076 | 1.405 | 1.246 | 1.420 |
+| Model against transistors, 0.1% settling time of the 0.5 V step | % | 4.284 | 4.800 | 1.202 | 43.14 | 23.59 |
+| Model: settling error at the end of a 5 us window over a frame, 10-bit LSB | LSB | 3.411e-12 | 1.185e-10 | 3.005e-09 | 0 | 0 |
+| Model: output noise integrated over the ADC band | uVrms | 104.8 | 96.90 | 114.3 | 113.6 | 96.43 |
+<!-- end of corners -->
+
+### Open items
+
+Every row that is not met, and every part of the macro that is not finished, stands in signoff/pending with its reason. The list is copied here as it stands.
+
+<!-- pending: written by tools/datasheet.py -->
+| Item | Reason |
+|---|---|
+| `caebuf:spec:model_agreement` | the model bench is not built yet; its figure is to be the magnitude of the settling-time difference, larger of the two steps (Behavioural model, Agreement with the transistors) |
+| `offset` | stretch row, printed by signoff and gating nothing: 3.95 mV sigma over 30 samples at tt on the extracted core against 3 mV (2.48 mV on the schematic; the cause of the difference between the two netlists is not established); the nominal offset without mismatch is under 0.05 mV at every corner, so the sigma is random mismatch; up to three recorded attempts are still to be made |
+| `noise` | stretch row, printed by signoff and gating nothing: 183 nV/rtHz at 10 kHz at tt on the extracted core (183 nV/rtHz on the schematic) against 80 nV/rtHz; flicker noise of the input halves, the recycling mirrors, the bottom mirror and the level-shift current path; up to three recorded attempts are still to be made |
+| `frame_error` | stretch row of the model, not built yet |
+| `adc_noise` | stretch row of the model, not built yet |
+| `model` | the Python model, its command bench and its fit from block benches are not built yet |
+| `fault_model` | the planted circuit fault that moves a model figure comes with the model |
+<!-- end of pending -->
+
+## Mismatch
+
+The sign-off run holds the settling, phase margin and supply current rows over 10 mismatch samples at tt. The phase margin and the supply current are also swept over more samples at every corner, outside the sign-off run.
+
+<!-- mismatch: written by tools/datasheet.py -->
+Copied from [Mismatch over corners](mismatch.md), which `make mismatch` writes. ngspice 45 ran the ac and iq benches of signoff/caebuf.toml through `signoff sim` with 30 fixed-seed mismatch samples at each of the five corners, on the extracted netlists of caebuf_bias, caebuf_classab, caebuf_output, caebuf_rfc and the schematic of every block not drawn.
+
+| Corner | PM nominal (deg) | PM worst (deg) | PM mean (deg) | PM sigma (deg) | Samples under 60 deg | Samples under 55 deg | Iq nominal (uA) | Iq least (uA) | Iq greatest (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 79.4 | 71.3 | 78.9 | 3.70 | 0 | 0 | 29.0 | 25.7 | 32.9 |
+| ss_cold | 88.3 | 79.7 | 87.6 | 3.69 | 0 | 0 | 29.1 | 24.9 | 34.3 |
+| ss_hot | 79.0 | 70.8 | 78.4 | 3.70 | 0 | 0 | 26.9 | 24.5 | 29.6 |
+| ff_hot | 72.1 | 64.8 | 71.5 | 3.53 | 0 | 0 | 29.4 | 26.5 | 32.5 |
+| ff_cold | 80.0 | 69.5 | 78.9 | 4.25 | 0 | 0 | 33.5 | 28.0 | 39.9 |
+<!-- end of mismatch -->
+
+## Corner crossings
+
+The crossings are combinations of the specification's ranges that the five corners do not cover. They are run outside the sign-off run.
+
+<!-- crossings: written by tools/datasheet.py -->
+Copied from [Corner crossings](crossings.md), which `make crossings` writes. ngspice 45 ran each block's shortest bench once through `signoff sim` at every crossing below, without mismatch, on the extracted netlists of caebuf_bias, caebuf_classab, caebuf_output, caebuf_rfc and the schematic of every block not drawn. The ac and sleep benches are those of signoff/caebuf.toml (whole macro), the others those of signoff/caebuf_core.toml (one block each).
+
+| Crossing | Process | VDD (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| sf_cold | sf | 1.62 | -40 | high |
+| sf_cold_fastrc | sf | 1.62 | -40 | low |
+| fs_cold | fs | 1.62 | -40 | high |
+| fs_cold_fastrc | fs | 1.62 | -40 | low |
+| ss_hot_highvdd | ss | 1.98 | 85 | low |
+| ff_cold_lowvdd | ff | 1.62 | -40 | high |
+| ff_hot_lowvdd | ff | 1.62 | 85 | high |
+
+Every one of the 84 row judgements meets its limit. The figures of each bench at each crossing are in [Corner crossings](crossings.md), section Figures.
+<!-- end of crossings -->
+
+## Behavioural model
+
+The model in caebuf/model.py describes the buffer by its open-loop gain, two poles and a zero, separate rising and falling slew limits with the recovery of the recycling mirrors, the input offset, and an input noise density with white and flicker parts. The `model` command bench fits these parameters at each corner from block benches run through the same corner header and netlist as the transistor benches. It then drives the model with the input of the transistor step bench and compares the 0.1% settling times of both steps, which gives the agreement row. The same fitted model runs the long records, which are too long for the transistors: the settling error at the end of a 5 us window over a frame of seeded random levels, in LSB of a 10-bit ADC with 1 V full scale, and the output noise of the application integrated over the ADC band. The equations, the fit and the definitions of these figures are given in [Behavioural model](model.md).
+
+<!-- model: written by tools/datasheet.py -->
+Parameters fitted by the model bench of `signoff run signoff/caebuf.toml` of 2026-12-25 12:54 UTC at each corner, from block benches on the extracted core (caebuf_bias, caebuf_classab, caebuf_output, caebuf_rfc extracted by Magic, caebuf_pd from its schematic), and the figures of the model run with them.
+
+| Parameter | Unit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| Open-loop gain A0 | dB | 102.0 | 101.0 | 94.56 | 102.0 | 105.9 |
+| Gain-bandwidth product | MHz | 1.922 | 1.868 | 1.558 | 1.979 | 2.353 |
+| Second pole p2 | MHz | 119.7 | 119.7 | 38.13 | 9.942 | 150.7 |
+| Zero, as fitted | MHz | -12.06 | -223.2 | -11.02 | -18.20 | -15.35 |
+| Slew rate SR+ | V/us | 1.294 | 1.039 | 1.202 | 1.519 | 1.347 |
+| Slew rate SR- | V/us | 1.410 | 1.127 | 1.345 | 1.707 | 1.348 |
+| Recycling mirror time constant | ns | 25.20 | 27.99 | 18.12 | 22.54 | 26.50 |
+| Input offset | mV | -0.02263 | -0.04718 | -0.03111 | -0.01176 | -0.02272 |
+| White input noise density | nV/rtHz | 49.77 | 40.26 | 59.68 | 59.01 | 39.82 |
+| Flicker noise corner | kHz | 187.0 | 264.1 | 144.6 | 148.5 | 270.9 |
+| Flicker noise slope |  | 0.8613 | 0.8602 | 0.8621 | 0.8621 | 0.8603 |
+| 0.1% settling of the rising step, model | us | 1.112 | 1.265 | 1.369 | 0.9762 | 0.9320 |
+| 0.1% settling of the falling step, model | us | 1.015 | 1.166 | 1.321 | 0.8648 | 0.6833 |
+| 0.1% settling of the rising step, transistors | us | 1.140 | 1.319 | 1.386 | 1.001 | 0.9668 |
+| 0.1% settling of the falling step, transistors | us | 0.9736 | 1.112 | 1.312 | 0.6042 | 0.8943 |
+| Settling-time error of the model | % | 4.284 | 4.800 | 1.202 | 43.14 | 23.59 |
+| Worst frame settling error, 10-bit LSB | LSB | 3.411e-12 | 1.185e-10 | 3.005e-09 | 0 | 0 |
+| Output noise over the ADC band | uVrms | 104.8 | 96.90 | 114.3 | 113.6 | 96.43 |
+<!-- end of model -->
+
+## Drawn blocks
+
+The four core blocks are drawn in Magic Tcl from the kit's device generators, and each is checked by DRC and LVS and simulated alone by a bench of its own. In caebuf_rfc the input halves and the recycling mirrors form common-centroid arrays with dummies and guard rings.
+
+<!-- blocks: written by tools/datasheet.py -->
+Rows of each drawn block simulated alone, loaded by its next stage, on the netlist that Magic extracts from its layout, from `signoff run signoff/caebuf_core.toml` of 2026-12-25 12:54 UTC. The limits are the project's own (Hand calculations, Design values of the block benches).
+
+| Block | Row | Limit | Unit | tt | ss_cold | ff_hot | ff_cold_lowvdd | Status |
+|---|---|---|---|---|---|---|---|---|
+| caebuf_bias | cascoded nmos unit current | 0.9 to 1.1 | uA | 1.001 | 1.000 | 1.001 | 1.001 | met |
+| caebuf_bias | cascoded pmos unit current | 0.9 to 1.1 | uA | 1.000 | 0.9986 | 1.001 | 0.9989 | met |
+| caebuf_rfc | transconductance into the summing node | at least 40 | uS | 78.50 | 84.42 | 72.19 | 84.61 | met |
+| caebuf_rfc | slew current into the summing node | at least 6 | uA | 9.055 | 8.198 | 9.500 | 8.244 | met |
+| caebuf_classab | VABP above its nmos sink | at least 0.1 | V | 0.4580 | 0.2339 | 0.6537 | 0.1409 | met |
+| caebuf_classab | output idle current set by the translinear loops | 8 to 22 | uA | 12.46 | 10.72 | 13.71 | 10.55 | met |
+| caebuf_classab | VDD - V(T) above the fold source and its cascode | at least 0.2 | V | 0.3351 | 0.2503 | 0.4280 | 0.3555 | met |
+| caebuf_output | Miller capacitance from T | 2.5 to 3.8 | pF | 3.176 | 3.549 | 2.824 | 3.549 | met |
+| caebuf_output | nulling resistance from T | 8 to 15 | kohm | 11.82 | 12.87 | 10.57 | 13.29 | met |
+<!-- end of blocks -->
+
+### Area
+
+caebuf_pd is not drawn, so it has no area, and the total covers the drawn cells only, without the wiring between them.
+
+<!-- area: written by tools/datasheet.py -->
+Area of each drawn cell as the lvs check measures it, with the DRC and LVS results, from `signoff run signoff/caebuf_core.toml` of 2026-12-25 12:54 UTC.
+
+| Cell | Area (um^2) | DRC | LVS |
+|---|---|---|---|
+| caebuf_bias | 949 | pass | pass |
+| caebuf_rfc | 1450 | pass | pass |
+| caebuf_classab | 996 | pass | pass |
+| caebuf_output | 4961 | pass | pass |
+| Total of the drawn cells | 8356 |  |  |
+<!-- end of area -->
+
+![The four drawn cells, from the built GDS](layout.png)
+
+The cells are shown from left to right as caebuf_rfc, caebuf_classab, caebuf_bias and caebuf_output. `make doc/layout.png` draws them from the GDS that `make layout` builds.
+
+## Plots
+
+`make plots` draws these from `signoff sim` runs of the benches of signoff/caebuf.toml at the five corners (the noise plot at tt only). Each plot names its command and its netlist at its foot.
+
+![Loop gain of the unity-gain follower into 10 pF](plots/loop_gain.png)
+
+![Inverting step of 0.5 V, gain -1 into 10 pF](plots/step.png)
+
+![Wake-up from EN, output moving from 0.65 V to 1.15 V](plots/wake.png)
+
+![Open-loop gain against output level, 100 kohm to VDD/2](plots/aol.png)
+
+![Input-referred noise density of the follower at 0.9 V](plots/noise.png)
+
+## What was not run
+
+- No top-level assembly is drawn. The wires between the four drawn blocks are estimated capacitive loads in the top cell, not extracted, and the macro has no DRC or LVS as a whole.
+- caebuf_pd is simulated from its schematic. It has no layout, DRC, LVS or area.
+- The extraction of the drawn cells is capacitance only, without wire resistance.
+- signoff runs no antenna check and no density check on the drawn cells.
+- The block benches of caebuf_core run without mismatch.
+- ngspice has no periodic noise analysis, and its devices are silent in transient. The noise row is a small-signal .noise figure of the follower, and the output noise over the ADC band is integrated from the model's fitted density. No noise is simulated in a transient of the transistors.
+- The long records (the frame of settling windows and the noise over the ADC band) run in the model only.
+- The EN threshold and the voltage at IREF are not characterised. The benches drive EN from rail to rail with a 10 ns edge through 1 kohm.
+- Wake-up is simulated only with the reference current already running when EN rises.
+
+## Logic
+
+Caebuf contains no synthesised logic. The enable buffer is two static inverters of kit transistors inside caebuf_pd, simulated with the rest of the macro in every bench, so no Icarus testbench and no OpenROAD flow applies to the macro.
