@@ -155,6 +155,17 @@ def noise_data(run):
     return data
 
 
+def model_data(run):
+    data = {}
+    for corner in run.corners:
+        transistors, model = run.raw(corner, "step.raw"), run.raw(corner, "model_step.raw")
+        times, rising = edges(transistors, "vsrc")
+        if len(times) != 2 or not rising[0] or rising[1]:
+            raise PlotError(f"{transistors.path}: vsrc has {len(times)} edges, not one up and one down")
+        data[corner] = [(raw.time, raw["out"]) for raw in (transistors, model)] + [times]
+    return data
+
+
 # drawing
 
 def figure(rows=1, columns=1, **options):
@@ -241,12 +252,34 @@ def draw_noise(run, data, labels, path):
     finish(fig, axes, run, "Input-referred noise density, unity-gain follower at 0.9 V", path)
 
 
+def draw_model(run, data, labels, path):
+    fig, axes = figure(1, 2, sharey=True)
+    names = ("Input rises, OUT falls", "Input falls, OUT rises")
+    for corner, (transistors, model, times) in data.items():
+        ends = list(times[1:]) + [transistors[0][-1]]
+        for ax, start, end in zip(axes, times, ends):
+            for (time, out), source, style in ((transistors, "transistors", "-"), (model, "model", "--")):
+                final = np.interp(end - 20e-9, time, out)
+                window = (time >= start) & (time <= start + 2.5e-6)
+                ax.semilogy((time[window] - start) * 1e6, np.abs(out[window] - final) * 1e3 + 1e-4,
+                            style, linewidth=1, label=f"{source}, {labels[corner]}")
+    for ax, name in zip(axes, names):
+        ax.axhline(0.5, color="0.4", linewidth=0.8, linestyle=":")
+        ax.set_title(name, fontsize=9)
+        ax.set_xlabel("Time after the source edge (us)")
+        ax.set_ylim(1e-2, 1e3)
+    axes[0].set_ylabel("|OUT - final level| (mV), 0.1% band dotted")
+    axes[1].legend(fontsize=6, loc="upper right")
+    finish(fig, axes, run, "Model against transistors, inverting 0.5 V step into 10 pF", path)
+
+
 PLOTS = {
     "loop_gain": ("ac", "pm_deg", CORNERS, loop_gain_data, draw_loop_gain),
     "step": ("step", "settle_us", CORNERS, step_data, draw_step),
     "wake": ("wake", "wake_us", CORNERS, wake_data, draw_wake),
     "aol": ("aol", "gain_min_db", CORNERS, aol_data, draw_aol),
     "noise": ("noise", "en_nv", ("tt",), noise_data, draw_noise),
+    "model": ("model", "settle_error_pct", ("tt", "ff_hot"), model_data, draw_model),
 }
 
 
