@@ -90,4 +90,4 @@ Seen in `signoff run signoff/caebuf.toml` on the extracted core after the change
 
 ## Model settling time of the falling step at the fast corners
 
-Seen in the first runs of the model bench, `signoff sim signoff/caebuf.toml model --corner tt,ss_cold,ss_hot,ff_hot,ff_cold` on the extracted core: a two-pole model with tanh slew limits settled the rising step within 5% of the transistors at every corner, and the falling step 7.8 to 73% too slowly. In a falling slew the summing branch runs dry, nodes A and B fall to 0.3 V, and their recovery near the end of the step stops the output abruptly. The model was given the recycling folded cascode's two branches and a summing mirror that returns late, fitted against a 1 V step, which brings tt, ss_cold and ss_hot within 4.8%. At ff_hot and ff_cold the falling step still misses (43.1% and 23.6%), because the transistors' settling time there turns on a bump of less than 0.5 mV after the recovery, and the model's own falling settling time swings between 0.71 and 1.49 us for mirror and recovery time constants between 10 and 100 ns. Six attempts are recorded in the Behavioural model page (Attempts), and the row stays in signoff/pending.
+Seen in the first runs of the model bench, `signoff sim signoff/caebuf.toml model --corner tt,ss_cold,ss_hot,ff_hot,ff_cold` on the extracted core: a two-pole model with tanh slew limits settled the rising step within 5% of the transistors at every corner, and the falling step 7.8 to 73% too slowly. In a falling slew the summing branch runs dry, nodes A and B fall to 0.3 V, and their recovery near the end of the step stops the output abruptly. The model was given the recycling folded cascode's two branches and a summing mirror that returns late, fitted against a 1 V step, which brings tt, ss_cold and ss_hot within 4.8%. At ff_hot and ff_cold the falling step still misses (43.1% and 23.6%), because the transistors' settling time there turns on a bump of less than 0.5 mV after the recovery, and a variant of the model with the recycling mirror's node P1 lagging as well gives falling settling times anywhere between 0.71 and 1.49 us at ff_hot for time constants between 10 and 100 ns. Six attempts are recorded in the Behavioural model page (Attempts), and the row stays in signoff/pending.
