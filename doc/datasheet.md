@@ -175,7 +175,7 @@ Every one of the 84 row judgements meets its limit. The figures of each bench at
 
 ## Behavioural model
 
-The model in caebuf/model.py describes the buffer by its open-loop gain, two poles and a zero, separate rising and falling slew limits with the recovery of the recycling mirrors, the input offset, and an input noise density with white and flicker parts. The `model` command bench fits these parameters at each corner from block benches run through the same corner header and netlist as the transistor benches. It then drives the model with the input of the transistor step bench and compares the 0.1% settling times of both steps, which gives the agreement row. The same fitted model runs the long records, which are too long for the transistors: the settling error at the end of a 5 us window over a frame of seeded random levels, in LSB of a 10-bit ADC with 1 V full scale, and the output noise of the application integrated over the ADC band. The equations, the fit and the definitions of these figures are given in [Behavioural model](model.md).
+The model in caebuf/model.py describes the buffer by its open-loop gain, two poles and a zero, the two folding branches of the recycling input stage with their rising and falling slew limits and the late return of the summing mirror after a falling slew, the input offset, and an input noise density with white and flicker parts. The `model` command bench fits these parameters at each corner from block benches run through the same corner header and netlist as the transistor benches. It then drives the model with the input of the transistor step bench and compares the 0.1% settling times of both steps, which gives the agreement row. The same fitted model runs the long records, which are too long for the transistors: the settling error at the end of a 5 us window over a frame of seeded random levels, in LSB of a 10-bit ADC with 1 V full scale, and the output noise of the application integrated over the ADC band. The equations, the fit and the definitions of these figures are given in [Behavioural model](model.md).
 
 <!-- model: written by tools/datasheet.py -->
 Parameters fitted by the model bench of `signoff run signoff/caebuf.toml` of 2026-12-25 12:54 UTC at each corner, from block benches on the extracted core (caebuf_bias, caebuf_classab, caebuf_output, caebuf_rfc extracted by Magic, caebuf_pd from its schematic), and the figures of the model run with them.
@@ -244,7 +244,7 @@ The cells are shown from left to right as caebuf_rfc, caebuf_classab, caebuf_bia
 
 ## Plots
 
-`make plots` draws these from `signoff sim` runs of the benches of signoff/caebuf.toml at the five corners (the noise plot at tt only). Each plot names its command and its netlist at its foot.
+`make plots` draws these from `signoff sim` runs of the benches of signoff/caebuf.toml at the five corners (the noise plot at tt only, the model plot at tt and ff_hot). Each plot names its command and its netlist at its foot.
 
 ![Loop gain of the unity-gain follower into 10 pF](plots/loop_gain.png)
 
@@ -255,6 +255,8 @@ The cells are shown from left to right as caebuf_rfc, caebuf_classab, caebuf_bia
 ![Open-loop gain against output level, 100 kohm to VDD/2](plots/aol.png)
 
 ![Input-referred noise density of the follower at 0.9 V](plots/noise.png)
+
+![Model against transistors, 0.5 V step at tt and ff_hot, distance from the final level on a log scale](plots/model.png)
 
 ## What was not run
 
