@@ -21,7 +21,7 @@ INN --+ caebuf_   |  T, VGN   | control   |  VGN  | caebuf_     |  |
                               +-----------+       +-------------+
 ```
 
-In its application the buffer is an inverting gain of -1 around 0.9 V, with two 100 kohm res_high_po resistors and 10 pF on OUT.
+In its application the buffer is an inverting gain of -1 around 0.9 V, with two 100 kohm res_high_po resistors and 10 pF on OUT. Its reference manual, with every row of the specification, the model and the plots, is the [datasheet](doc/datasheet.md).
 
 ## Ports
 
@@ -70,7 +70,7 @@ Worst figure of each row over its corners and samples, from `signoff run signoff
 | `make doc/operating_points.md` | rewrites the operating-point tables (schematic) |
 | `make mismatch` | pm and iq with 30 fixed-seed samples at each of the five corners, into doc/mismatch.md |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, into doc/crossings.md |
-| `make plots` | the ac, step, wake and aol benches at the five corners and the noise bench at tt through `signoff sim`, drawn into doc/plots/ |
+| `make plots` | the ac, step, wake and aol benches at the five corners, the noise bench at tt and the model bench at tt and ff_hot through `signoff sim`, drawn into doc/plots/ |
 | `make doc/layout.png` | draws the four built cells into doc/layout.png |
 | `make results` | rewrites the table above from the last sign-off run |
 | `make datasheet` | rewrites the generated tables of doc/datasheet.md from the last sign-off runs of both configurations, signoff/pending, doc/mismatch.md and doc/crossings.md |
@@ -88,7 +88,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | doc/operating_points.md | headroom, idle current and saturation margins at the five corners and three levels, generated (schematic) |
 | doc/mismatch.md | phase margin and supply current over 30 mismatch samples at each corner, generated (extracted core) |
 | doc/crossings.md | block and macro benches at the crossings of the specification's ranges, generated (extracted core) |
-| doc/plots/ | loop gain, step, wake-up, open-loop gain and noise plots, generated (extracted core) |
+| doc/plots/ | loop gain, step, wake-up, open-loop gain, noise and model-against-transistor plots, generated (extracted core) |
 | doc/layout.png | the four drawn cells, generated from the built GDS |
 | doc/design_review.rst | review findings with their fixes and the tests that cover them |
 | doc/failures.md | design failures met, with cause and fix |
