@@ -69,6 +69,7 @@ Worst figure of each row over its corners and samples, from `signoff run signoff
 | `make test` | the test command: pytest of the measurement code, the layout, `signoff run` on signoff/caebuf.toml and signoff/caebuf_core.toml, then signoff/pending |
 | `make doc/operating_points.md` | rewrites the operating-point tables (schematic) |
 | `make mismatch` | pm and iq with 30 fixed-seed samples at each of the five corners, into doc/mismatch.md |
+| `python3 tools/contributors.py noise` or `offset` | per-device noise at 10 kHz or offset sigma at tt, referred to the input (add `--schematic` for the schematic) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, into doc/crossings.md |
 | `make doc/layout.png` | draws the four built cells into doc/layout.png |
 | `make results` | rewrites the table above from the last sign-off run |
@@ -84,6 +85,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | doc/hand_calculations.md | sizing of the RFC stage, the class-AB loops, the compensation and the block benches' design values |
 | doc/operating_points.md | headroom, idle current and saturation margins at the five corners and three levels, generated (schematic) |
 | doc/mismatch.md | phase margin and supply current over 30 mismatch samples at each corner, generated (extracted core) |
+| doc/offset_and_noise.md | contributors of the offset and noise stretch rows and the attempts at them |
 | doc/crossings.md | block and macro benches at the crossings of the specification's ranges, generated (extracted core) |
 | doc/layout.png | the four drawn cells, generated from the built GDS |
 | doc/design_review.rst | review findings with their fixes and the tests that cover them |

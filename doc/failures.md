@@ -87,3 +87,15 @@ Seen in doc/operating_points.md (schematic) after the floating-source fix: the f
 ## Open-loop gain bench in a false operating point
 
 Seen in `signoff run signoff/caebuf.toml` on the extracted core after the change of XMR7: aol read -33.7 dB at ss_cold. At the servo target of 1.25 V the operating point of the ac analysis failed Newton iteration, gmin stepping and source stepping, and ngspice's transient fallback stopped with the servo's 1 F capacitor uncharged and OUT railed at VDD, a state that is not the circuit's DC solution (an operating point at the same target with a node set at OUT = 1.62 V returns to OUT = 1.25 V). The servo's gain was lowered from 1e3 to 100, which still holds OUT within 0.1 mV of the target for 10 mV of input offset, and every operating point of the bench then converges in dynamic gmin stepping at the five corners; aol reads 87.4 dB or more.
+
+## Stretch attempt 1: current-source units at four times the area
+
+Seen in `signoff sim build/stretch/schematic.toml noise --corner tt` and the offset runs of a scratch copy with every nfet unit at W 10 L 2 and every pfet unit at W 20 L 2 (schematic). The noise fell from 183.3 to 160.6 nV/rtHz against 80 nV/rtHz, because the level-shift path was only one of four contributors of about 100 nV/rtHz each. The offset read 2.35 mV over 30 samples and 2.59 mV over 300, but the extracted netlist with the same fingers resized and seeds 1 to 30 gave 3.37 mV, since the recycling mirrors, which hold half of the variance, were not touched. Nothing was kept in the product (Offset and noise, Attempts).
+
+## Stretch attempt 2: bottom mirror at W 5 L 1.5
+
+Seen in the same runs with attempt 1 and XM9, XM10 at W 5 L 1.5 (schematic): 139.3 nV/rtHz, and 2.06 mV over 30 samples, 2.39 mV over 300, 3.01 mV for the extracted draw. The input halves (102 nV/rtHz) alone exceed the noise limit, and their area is held by the INN capacitance. Nothing was kept in the product.
+
+## Stretch attempt 3: level-shift current at 1 uA
+
+Seen in the same runs with attempt 2 and the level shift at 1 uA (schematic): 130.1 nV/rtHz, the noise row still missed for the reason of attempt 2. The offset read 2.05 mV over 30 samples, 2.31 mV over 300 and about 2.60 mV for the extracted draw, with every binding row kept, but the three drawn amplifier blocks were not redrawn with the new sizes, so the attempt has no layout, LVS or extracted figure and was not carried into the product (Offset and noise, Outcome).
