@@ -43,8 +43,8 @@ proc jumper {x y1 y2} {
 }
 
 # gate pad joined to both stripes
-proc dummy {x y1 y2} {
-    rect metal1 [expr {$x - 0.76}] $y1 [expr {$x + 0.76}] $y2
+proc dummy {x y1 y2 {half 0.76}} {
+    rect metal1 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
 # one band of a ring, between two insets from its outer edge
@@ -79,87 +79,91 @@ set yc 26.225
 set yd 40.535
 
 # nmos mirror row, gates up, sources down to the ring
-set unit {w 5 l 1 guard 0 botc 0}
-device $nfet XDN1 2.5 $ya $unit
-device $nfet XMR1 4.9 $ya $unit
-device $nfet XMR2 7.3 $ya $unit
-device $nfet XMR6 9.7 $ya $unit
-device $nfet XDN2 12.1 $ya $unit
-device $nfet XMR5 15.5 $ya {w 1 l 3 guard 0 botc 0}
+# each unit is two fingers of W 5 L 2, drain on the middle strip, so that the row keeps
+# the height of the cascodes' spacing above it; the dummies are one such finger
+set unit {w 5 l 2 nf 2 guard 0 botc 0}
+set finger {w 5 l 2 guard 0 botc 0}
+device $nfet XDN1 3.0 $ya $finger
+device $nfet XMR1 7.545 $ya $unit
+device $nfet XMR2 13.235 $ya $unit
+device $nfet XMR6 18.925 $ya $unit
+device $nfet XDN2 23.47 $ya $finger
+device $nfet XMR5 27.37 $ya {w 1 l 3 guard 0 botc 0}
 
-# nmos cascodes, gates down
-device $nfet XMR1C 4.9 $yb {w 8 l 1 guard 0 topc 0}
-device $nfet XMR2C 7.3 $yb {w 8 l 1 guard 0 topc 0}
+# nmos cascodes, gates down, sources over the unit drains
+device $nfet XMR1C 6.9 $yb {w 8 l 1 guard 0 topc 0}
+device $nfet XMR2C 12.59 $yb {w 8 l 1 guard 0 topc 0}
 device sky130_fd_pr__res_high_po_0p69 XRIREF 2.3 $yb {w 0.69 l 2 guard 0}
 
 # pmos cascode, gate up
 device $pfet XMR3C 8.35 $yc {w 16 l 0.5 guard 0 botc 0}
 
 # pmos reference and the VBPC mirror pair, gates down, sources up to VDD
-device $pfet XMR3 8.1 $yd {w 10 l 1 guard 0 topc 0}
+# the reference is two fingers of W 10 L 2 with its drain on the middle strip
+device $pfet XMR3 8.745 $yd {w 10 l 2 nf 2 guard 0 topc 0}
 # W 1.4, raised by 0.2 so that the gate contacts stay at the level of the W 1 row
 set unit {w 1.4 l 1 guard 0 topc 0}
 set ye [expr {$yd + 0.2}]
-device $pfet XDP1 10.0 $ye $unit
-device $pfet XMR4 11.9 $ye $unit
-device $pfet XMR7 13.8 $ye $unit
-device $pfet XDP2 15.7 $ye $unit
+device $pfet XDP1 12.8 $ye $unit
+device $pfet XMR4 14.7 $ye $unit
+device $pfet XMR7 16.6 $ye $unit
+device $pfet XDP2 18.5 $ye $unit
 
 # VSS sources and dummies
-foreach x {1.855 3.145 4.255 6.655 9.055 11.455 12.745} {
+foreach x {1.855 4.145 5.255 9.835 10.945 15.525 16.635 21.215 22.325 24.615} {
     stripe $x 0.3 [expr {$ya - 2.6}]
 }
-stripe 13.855 0.3 [expr {$ya - 0.6}]
-dummy 2.5 [expr {$ya + 2.0}] [expr {$ya + 2.735}]
-dummy 12.1 [expr {$ya + 2.0}] [expr {$ya + 2.735}]
+stripe 25.725 0.3 [expr {$ya - 0.6}]
+dummy 3.0 [expr {$ya + 2.0}] [expr {$ya + 2.735}] 1.26
+dummy 23.47 [expr {$ya + 2.0}] [expr {$ya + 2.735}] 1.26
 
 # VDD sources and dummies
-foreach x {7.455 9.355 10.645 11.255 13.155 15.055 16.345} {
+foreach x {6.455 11.035 12.155 13.445 14.055 15.955 17.855 19.145} {
     stripe $x [expr {$yd + 0.6}] 46.4
 }
-dummy 10.0 [expr {$yd - 0.755}] [expr {$yd - 0.2}]
-dummy 15.7 [expr {$yd - 0.755}] [expr {$yd - 0.2}]
+dummy 12.8 [expr {$yd - 0.755}] [expr {$yd - 0.2}]
+dummy 18.5 [expr {$yd - 0.755}] [expr {$yd - 0.2}]
 
 # VBN and VBNC gate bars
-rect metal1 4.1 [expr {$ya + 2.505}] 10.18 [expr {$ya + 2.905}]
-rect metal1 4.42 [expr {$yb - 4.405}] 15.8 [expr {$yb - 4.005}]
+rect metal1 5.9 [expr {$ya + 2.505}] 20.57 [expr {$ya + 2.905}]
+rect metal1 6.42 [expr {$yb - 4.405}] 27.67 [expr {$yb - 4.005}]
 
 # XMR5 as a diode on VBNC
-rect metal1 15.2 [expr {$ya + 0.5}] 15.8 [expr {$yb - 4.2}]
-rect metal1 16.0 [expr {$ya + 0.2}] 17.26 [expr {$ya + 0.735}]
+rect metal1 27.07 [expr {$ya + 0.5}] 27.67 [expr {$yb - 4.2}]
+rect metal1 27.87 [expr {$ya + 0.2}] 29.13 [expr {$ya + 0.735}]
 
 # VBPC and VBP gate bars
-rect metal1 8.12 [expr {$yc + 8.005}] 14.1 [expr {$yc + 8.405}]
-rect metal1 7.62 [expr {$yd - 5.405}] 8.58 [expr {$yd - 5.005}]
+rect metal1 8.12 [expr {$yc + 8.005}] 19.1 [expr {$yc + 8.405}]
+rect metal1 7.0 [expr {$yd - 5.405}] 10.5 [expr {$yd - 5.005}]
 
 # XMR4 and XMR7 gates down to VBPC, XMR7 as a diode
-rect metal1 11.6 [expr {$yc + 8.2}] 12.2 [expr {$yd - 0.525}]
-rect metal1 13.5 [expr {$yc + 8.2}] 14.1 [expr {$yd - 0.525}]
-rect metal1 13.8 [expr {$yd - 0.755}] 14.56 [expr {$yd - 0.2}]
+rect metal1 14.4 [expr {$yc + 8.2}] 15.0 [expr {$yd - 0.525}]
+rect metal1 16.3 [expr {$yc + 8.2}] 16.9 [expr {$yd - 0.525}]
+rect metal1 16.6 [expr {$yd - 0.755}] 17.36 [expr {$yd - 0.2}]
 
 # mirror drains up to their cascodes, VBPC to the pmos cascode gate
-jumper 5.545 [expr {$ya + 1.9}] [expr {$yb - 3.4}]
-jumper 7.945 [expr {$ya + 1.9}] [expr {$yb - 3.4}]
-jumper 10.345 [expr {$ya + 1.9}] [expr {$yc + 8.205}]
+jumper 7.545 [expr {$ya + 1.9}] [expr {$yb - 3.4}]
+jumper 13.235 [expr {$ya + 1.9}] [expr {$yb - 3.4}]
+jumper 18.925 [expr {$ya + 1.9}] [expr {$yc + 8.205}]
 
 # VBN from the reference cascode and the resistor
-jumper 4.255 [expr {$yb - 3.4}] [expr {$ya + 2.705}]
-rect metal1 2.005 [expr {$yb - 2.4}] 4.37 [expr {$yb - 2.0}]
+jumper 6.255 [expr {$yb - 3.4}] [expr {$ya + 2.705}]
+rect metal1 2.005 [expr {$yb - 2.4}] 6.37 [expr {$yb - 2.0}]
 
 # VBP from the nmos cascode to the pmos cascode and the pmos gates
-stripe 6.655 [expr {$yb + 4.0}] [expr {$yb + 5.055}]
+stripe 11.945 [expr {$yb + 4.0}] [expr {$yb + 5.055}]
 stripe 7.955 [expr {$yb + 4.655}] [expr {$yc - 8.0}]
-rect metal1 6.54 [expr {$yb + 4.655}] 8.07 [expr {$yb + 5.055}]
+rect metal1 7.84 [expr {$yb + 4.655}] 12.06 [expr {$yb + 5.055}]
 jumper 7.955 [expr {$yc + 7.625}] [expr {$yd - 5.205}]
 
 # pmos drains down to the cascode and to VBNC
 jumper 8.745 [expr {$yd - 4.235}] [expr {$yc + 7.625}]
-jumper 12.545 [expr {$yd + 0.18}] [expr {$yb - 4.205}]
+jumper 15.345 [expr {$yd + 0.18}] [expr {$yb - 4.205}]
 
 # n-well with its VDD ring, left open in metal1 at the bottom where VBP crosses
-rect nwell 3.7 16.82 17.64 46.85
-ring 3.9 17.02 17.44 46.65 0.45 nsubdiff nsubdiffcont {top left right}
-ring 0 0 19.24 48.45 0.6 psubdiff psubdiffcont {bottom top left right}
+rect nwell 3.7 16.82 20.44 46.85
+ring 3.9 17.02 20.24 46.65 0.45 nsubdiff nsubdiffcont {top left right}
+ring 0 0 31.1 48.45 0.6 psubdiff psubdiffcont {bottom top left right}
 
 pin VDD metal1 5.0 46.275 14.0 46.575
 pin VSS metal1 2.0 0.15 16.0 0.45

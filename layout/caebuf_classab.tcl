@@ -151,20 +151,20 @@ set lower2 0.6
 # pmos row
 # the rings of one well stand 0.3 um apart: their wells merge, while the tap cuts
 # of two cells never overlap. Gaps of 1.7 um keep the T and H wells clear of VDD.
-# XMLSC takes four 8 um fingers instead of two 16 um ones to stay as tall as XMD;
-# LVS merges them back to W=32.
+# XMLSC takes two 8 um fingers instead of one 16 um one to stay as tall as XMD;
+# LVS merges them back to W=16.
 set vddtop {topc 0 viagt 100}
 row pfet $pedge 0.0 1 [list \
     XD1 14 0.5 1 0.0 $vddtop \
-    XMH 10 1 2 0.3 $vddtop \
+    XMH 10 2 4 0.3 $vddtop \
     XMDR 8 0.15 1 1.7 {viagl 100} \
-    XMD 8 0.15 2 1.7 {viagl 100} \
-    XMAN 10 1 1 1.7 $vddtop \
+    XMD 8 0.15 1 1.7 {viagl 100} \
+    XMAN 10 2 2 1.7 $vddtop \
     XD2 8 0.5 1 0.3 $vddtop \
     XMABP 6 0.5 1 0.3 $vddtop \
     XMFP 14 0.5 1 0.3 $vddtop \
-    XMLSC 8 0.5 4 0.3 $vddtop \
-    XMLS 10 1 2 0.3 $vddtop]
+    XMLSC 8 0.5 2 0.3 $vddtop \
+    XMLS 10 2 2 0.3 $vddtop]
 
 # nmos row, the replicas straight under their pmos partners
 set vssbottom {botc 0 viagb 100}
@@ -172,12 +172,12 @@ row nfet $nedge $dev(XD2,left) 1 [list \
     XD4 2 0.5 1 0.0 $vssbottom \
     XMABN 1.5 0.5 1 0.3 $vssbottom \
     XMFN 0.75 0.5 1 0.3 $vssbottom \
-    XMAP 5 1 1 0.3 $vssbottom]
+    XMAP 5 2 2 0.3 $vssbottom]
 row nfet $nedge $dev(XD4,left) -1 [list \
     XD3 4 0.5 1 0.3 $vssbottom \
-    XMLKC 8 1 2 0.3 $vssbottom \
-    XMLK 5 1 2 0.3 $vssbottom \
-    XMG1 5 1 2 0.3 $vssbottom]
+    XMLKC 8 1 1 0.3 $vssbottom \
+    XMLK 5 2 2 0.3 $vssbottom \
+    XMG1 5 2 4 0.3 $vssbottom]
 
 set left 0.0
 set right $dev(XMLS,right)
@@ -185,21 +185,22 @@ set right $dev(XMLS,right)
 # supply rails
 set ytop [tcl::mathfunc::max $dev(XD1,ringtop) $dev(XMLS,ringtop)]
 rect m1 $left [expr {$ytop - 0.23}] $right [expr {$ytop + 0.27}]
-foreach inst {XD1 XMH XMAN XMLS} {
-    for {set k 0} {$k <= $dev($inst,nf)} {incr k 2} { riser $inst $k $dev($inst,ringtop) }
+foreach inst {XD1 XMH XMLS} {
+    for {set k 0} {$k <= $dev($inst,nf)} {incr k 2} { riser $inst $k $ytop }
 }
+riser XMAN 1 $ytop
 
 # ring ties of the pmos below the rail
-foreach inst {XMH XMAN XD2 XMABP XMFP XMLSC XMLS} {
+foreach inst {XD1 XMH XMAN XD2 XMABP XMFP XMLSC XMLS} {
     rect m1 $dev($inst,left) [expr {$dev($inst,ringtop) - 0.2}] $dev($inst,right) $ytop
 }
 
-set ybottom $dev(XMLKC,ringbottom)
+set ybottom [tcl::mathfunc::min $dev(XMLKC,ringbottom) $dev(XMLK,ringbottom) $dev(XMG1,ringbottom) $dev(XMAP,ringbottom)]
 rect m1 $dev(XMG1,left) [expr {$ybottom - 0.27}] $dev(XMAP,right) [expr {$ybottom + 0.23}]
 foreach inst {XMG1 XMLK XMLKC XD3 XD4 XMABN XMFN XMAP} {
     rect m1 $dev($inst,left) $ybottom $dev($inst,right) [expr {$dev($inst,ringbottom) + 0.17}]
 }
-foreach {inst k} {XMG1 0 XMG1 2 XMLK 0 XMLK 2 XD3 0 XMAP 0} {
+foreach {inst k} {XMG1 0 XMG1 2 XMG1 4 XMLK 0 XMLK 2 XD3 0 XMAP 1} {
     riser $inst $k $dev($inst,ringbottom)
 }
 
@@ -211,18 +212,18 @@ set ynls [expr {$pedge + 6.0}]
 
 # T: level-shift source and well, class-ab source, cascode drain
 set tring [expr {$dev(XMD,left) + 0.085}]
-hwire m2 0.3 $tring [sd XMLSC 3] $yt
+hwire m2 0.3 $tring [sd XMLSC 1] $yt
 via1 $tring $yt
-foreach {inst k} {XMD 0 XMD 2 XMLSC 1 XMLSC 3} { via1 [sd $inst $k] $yt }
+foreach {inst k} {XMD 0 XMLSC 1} { via1 [sd $inst $k] $yt }
 
 # H: replica chain head and its well
 set hring [expr {$dev(XMDR,left) + 0.085}]
 hwire m2 0.3 [sd XMH 1] [sd XD2 0] $yh
-foreach x [list [sd XMH 1] $hring [sd XMDR 0] [sd XD2 0]] { via1 $x $yh }
+foreach x [list [sd XMH 1] [sd XMH 3] $hring [sd XMDR 0] [sd XD2 0]] { via1 $x $yh }
 
 # NLS
 hwire m2 0.3 [sd XMLSC 0] [sd XMLS 1] $ynls
-foreach {inst k} {XMLSC 0 XMLSC 2 XMLSC 4 XMLS 1} { via1 [sd $inst $k] $ynls }
+foreach {inst k} {XMLSC 0 XMLSC 2 XMLS 1} { via1 [sd $inst $k] $ynls }
 
 # diode-connected level shifts, drains on the odd strips
 foreach inst {XMD XMDR} {
@@ -248,11 +249,13 @@ riser XD2 1 [pady XD2 bottom]
 
 # pmos gate bars
 foreach inst {XMH XMLS XMLSC} { bar $inst bottom [gate $inst 0] [gate $inst [expr {$dev($inst,nf) - 1}]] }
-bar XMAN bottom [gate XMAN 0] [gate XMAN 0]
+bar XMAN bottom [gate XMAN 0] [gate XMAN 1]
 
 # nmos gate bars and diodes
-foreach inst {XMG1 XMLK XMLKC} { bar $inst top [gate $inst 0] [gate $inst 1] }
-bar XMAP top [gate XMAP 0] [gate XMAP 0]
+bar XMG1 top [gate XMG1 0] [gate XMG1 3]
+bar XMLK top [gate XMLK 0] [gate XMLK 1]
+bar XMLKC top [gate XMLKC 0] [gate XMLKC 0]
+bar XMAP top [gate XMAP 0] [gate XMAP 1]
 bar XD3 top [gate XD3 0] [sd XD3 1]
 riser XD3 1 [pady XD3 top]
 bar XD4 top [gate XD4 0] [gate XMFN 0]
@@ -266,8 +269,8 @@ via1 [sd XD4 0] $ynstack
 
 # NLK
 set ynlk [expr {$nedge - 2.0}]
-hwire m2 0.3 [sd XMLK 1] [sd XMLKC 2] $ynlk
-foreach {inst k} {XMLK 1 XMLKC 0 XMLKC 2} { via1 [sd $inst $k] $ynlk }
+hwire m2 0.3 [sd XMLK 1] [sd XMLKC 0] $ynlk
+foreach {inst k} {XMLK 1 XMLKC 0} { via1 [sd $inst $k] $ynlk }
 
 # class-ab pair and floating source straight down in metal3
 foreach {inst k y} [list XMABP 0 $yt XMABP 1 $ypstack XMFP 0 $ypstack XMFP 1 $ypstack] {
@@ -281,29 +284,34 @@ foreach {inst k y} [list XMABP 0 $yt XMABP 1 $ypstack XMFP 0 $ypstack XMFP 1 $yp
 # VBP and VBPC
 hwire m2 0.3 $left $dev(XMLS,x) $upper1
 foreach x [list $dev(XMH,x) $dev(XMAN,x) $dev(XMLS,x)] { pstub $x $upper1 }
-hwire m2 0.3 [gate XMLSC 3] $right $upper2
-pstub [gate XMLSC 3] $upper2
+hwire m2 0.3 [gate XMLSC 1] $right $upper2
+pstub [gate XMLSC 1] $upper2
 
 # G1
 hwire m2 0.3 $dev(XD1,x) [gate XMDR 0] $upper2
 pstub $dev(XD1,x) $upper2
 pstub [gate XMDR 0] $upper2
 drop [sd XMG1 1] $upper2 $ynlk
+drop [sd XMG1 3] $upper2 $ynlk
 
 # VGP
 hwire m2 0.3 $dev(XMD,x) [sd XMLKC 1] $upper2
 pstub $dev(XMD,x) $upper2
 drop [sd XMLKC 1] $upper2 [expr {$nedge - 3.0}]
 
-# VABP
-hwire m2 0.3 $dev(XD2,x) [sd XMAP 1] $upper2
+# VABP, on the outer strips of XMAP so that the track ends short of VBPC
+hwire m2 0.3 $dev(XD2,x) [sd XMAP 0] $upper2
 pstub $dev(XD2,x) $upper2
-drop [sd XMAP 1] $upper2 $ynlk
+drop [sd XMAP 0] $upper2 $ynlk
+hwire m2 0.3 [sd XMAP 0] [sd XMAP 2] $ynlk
+via1 [sd XMAP 2] $ynlk
 
-# VABN
-hwire m2 0.3 [sd XMAN 1] $dev(XD4,x) $lower1
+# VABN, on the outer strips of XMAN so that its drop clears the VGP drop
+hwire m2 0.3 [sd XMAN 2] $dev(XD4,x) $lower1
 nstub $dev(XD4,x) $lower1
-drop [sd XMAN 1] $lower1 $ypstack
+drop [sd XMAN 2] $lower1 $ypstack
+hwire m2 0.3 [sd XMAN 0] [sd XMAN 2] $ypstack
+via1 [sd XMAN 0] $ypstack
 
 # VBN and VBNC
 hwire m2 0.3 $left $dev(XMAP,x) $lower2
@@ -324,8 +332,8 @@ pin B m3 [sd XMFP 1] $ychannel
 pin T m3 [sd XMABP 0] $ychannel
 pin VGP m2 [expr {($dev(XMD,x) + [sd XMLKC 1]) / 2.0}] $upper2
 pin VGN m3 [sd XMABP 1] $ychannel
-pin VABP m2 [expr {($dev(XD2,x) + [sd XMAP 1]) / 2.0}] $upper2
-pin VABN m2 [expr {([sd XMAN 1] + $dev(XD4,x)) / 2.0}] $lower1
+pin VABP m2 [expr {($dev(XD2,x) + [sd XMAP 0]) / 2.0}] $upper2
+pin VABN m2 [expr {([sd XMAN 2] + $dev(XD4,x)) / 2.0}] $lower1
 
 select top cell
 puts "bounding box [lmap value [box values] { format %.3f [expr {$value * $grid}] }] um"

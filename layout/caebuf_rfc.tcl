@@ -204,28 +204,28 @@ vwire m3 -3.35 0.2 -4.4
 via2 -3.35 0
 hwire m2 0 21.84 24.9
 
-# summing mirror, XM9 left and XM10 right
+# summing mirror, XM9 left and XM10 right, drain on the strip next to the N1 or N2 riser
 foreach {name x dir} {XM9 -4 1 XM10 22 -1} {
-    place $name $x -5.82 nfet_01v8 w 3 l 0.5 nf 2 topc 1 botc 0
+    place $name $x -6.82 nfet_01v8 w 5 l 1.5 nf 1 topc 1 botc 0
     rect m1 $x-0.625 -4.315 $x+0.625 -4.085
     via1 $x -4.2 h
+    set drain [expr {$x - $dir * 0.895}]
     via2 $x-$dir*0.65 -6
-    hwire m2 -6 $x-$dir*0.85 $x+$dir*0.16
-    via1 $x -6
-    foreach s {-0.79 0.79} { vwire m1 $x+$s -7.4 -10.85 0.23 }
+    hwire m2 -6 $drain-$dir*0.16 $x-$dir*0.45
+    via1 $drain -6
+    vwire m1 $x+$dir*0.895 -9.4 -10.85 0.23
 }
 hwire m2 -4.2 -4.16 22.16
 via2 -3.35 -4.2
 
-# tail
-place XMT 9 -7.255 nfet_01v8 w 5 l 1 nf 4 topc 0 botc 1
-foreach x {6.42 9 11.58} { vwire m1 $x -4.7 -3.1 0.23 }
+# tail, four units of two W 5 L 2 fingers
+place XMT 9 -7.255 nfet_01v8 w 5 l 2 nf 8 topc 0 botc 1
+foreach x {-0.16 4.42 9 13.58 18.16} { vwire m1 $x -4.7 -3.1 0.23 }
 set ty(S) -7.1
-track S 7.71
-track S 10.29
+foreach x {2.13 6.71 11.29 15.87} { track S $x }
 riser S
 tracks S
-rect m1 6.585 -9.99 11.415 -9.76
+rect m1 0.505 -9.99 17.495 -9.76
 via1 9 -9.875 h
 vwire m2 9 -9.875 -11.3 0.32
 ring psd -6 -10.7 24 -3.5

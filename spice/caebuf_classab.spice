@@ -16,32 +16,34 @@ XMFN A VABN B VSS sky130_fd_pr__nfet_01v8 W=0.75 L=0.5 nf=1 ad=0.2175 as=0.2175 
 XMFP B VABP A VDD sky130_fd_pr__pfet_01v8 W=14 L=0.5 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * level shift
-* 2 uA, L 0.15 for a small Vsg, body on its source in its own well to drop the body effect
-XMD VGP VGP T T sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
-* two pmos units, 2 uA into T
-XMLS NLS VBP VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XMLSC T VBPC NLS VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
-* two nmos units, 2 uA out of VGP, cascoded so that its drain sits near the
+* 1 uA, L 0.15 for a small Vsg, body on its source in its own well to drop the body effect;
+* the level-shift source and sink inject their mismatch and noise into T, so they carry the
+* least current that keeps the Md pole above 12 MHz
+XMD VGP VGP T T sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* one pmos unit, 1 uA into T
+XMLS NLS VBP VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XMLSC T VBPC NLS VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* one nmos unit, 1 uA out of VGP, cascoded so that its drain sits near the
 * other sinks' and its current matches the source's
-XMLKC VGP VBNC NLK VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
-XMLK NLK VBN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMLKC VGP VBNC NLK VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMLK NLK VBN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
 * pmos replica chain
 * two pmos units feed H
-XMH H VBP VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XMH H VBP VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 * replica of MP at 1/7, sets the output idle current near 13 uA
 XD1 G1 G1 VDD VDD sky130_fd_pr__pfet_01v8 W=14 L=0.5 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-* replica of Md at half width and half current
+* replica of Md at its width and current
 XMDR G1 G1 H H sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * replica of MABP at 1 uA
 XD2 VABP VABP H VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * two nmos units out of G1, one out of VABP
-XMG1 G1 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XMAP VABP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMG1 G1 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XMAP VABP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
 * nmos replica stack
 * one pmos unit, 1 uA
-XMAN VABN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMAN VABN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 * replica of MABN at 1 uA
 XD4 VABN VABN G3 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * replica of MN at 1/10

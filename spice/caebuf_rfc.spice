@@ -3,7 +3,7 @@
 
 * tail
 * four nmos units, I_T = 4 uA
-XMT S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XMT S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
 
 * input halves
 * 1 uA in 16 um^2, weak inversion, four fingers each for the common-centroid array
@@ -30,7 +30,8 @@ XM6 T VBPC F2 VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=2 ad=9.28 as=9.28 pd=65.
 * two cascode units at VBNC
 XM7 B VBNC N1 VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 XM8 VGN VBNC N2 VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
-* density of d3 at the 1.45 uA the branch carries, so B sits at the level of VGN
-XM9 N1 B VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-XM10 N2 B VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+* 2.5 times the area of W 6 L 0.5 for less offset and flicker noise; W/L 3.3 at L 1.5 keeps B within
+* 6 mV of VGN because the threshold falls with length, and the mirror pole near 50 MHz
+XM9 N1 B VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM10 N2 B VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends caebuf_rfc

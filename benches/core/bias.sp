@@ -11,10 +11,10 @@ xdut vdd 0 iref vbn vbnc vbp vbpc caebuf_bias
 
 * next stage, one cascoded nmos unit and one cascoded pmos unit
 vmid mid 0 {vdd/2}
-xsink sink_source vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsink sink_source vbn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xsinkc sink_drain vbnc sink_source 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 vsink mid sink_drain 0
-xsource source_drain_inner vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsource source_drain_inner vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xsourcec source_drain vbpc source_drain_inner vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 vsource source_drain mid 0
 

@@ -59,6 +59,8 @@ All figures below are from the extracted core: caebuf_bias, caebuf_rfc, caebuf_c
 | Model: output noise integrated over the ADC band | none | none | uVrms | | | not measured (stretch) |
 
 Worst figure of each row over its corners and samples, from `signoff run signoff/caebuf.toml`.
+
+These figures predate the resizing of the current-source units, the bottom mirror and the level shift for the offset row. Offset and noise (section Carried into the product) gives the rows of the resized extracted core from `signoff sim`: the offset row is met at 2.22 mV and the noise row reads 130.3 nV/rtHz. `make results` rewrites this table after the next `signoff run`.
 <!-- end of results -->
 
 ## Use

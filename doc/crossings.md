@@ -22,45 +22,45 @@ Every one of the 84 row judgements meets its limit.
 
 | Crossing | Bench | Figures printed |
 |---|---|---|
-| sf_cold | ac | ugb_hz=1.9885e+06, phase_deg=-93.642, ugb_mhz=1.9885, pm_deg=86.358 |
-| sf_cold | sleep | ivdd_a=-6.331e-11, ipd_na=0.06331 |
-| sf_cold_fastrc | ac | ugb_hz=2.3381e+06, phase_deg=-106.87, ugb_mhz=2.3381, pm_deg=73.126 |
-| sf_cold_fastrc | sleep | ivdd_a=-6.3306e-11, ipd_na=0.063306 |
-| fs_cold | ac | ugb_hz=2.0304e+06, phase_deg=-91.202, ugb_mhz=2.0304, pm_deg=88.798 |
-| fs_cold | sleep | ivdd_a=-6.343e-11, ipd_na=0.06343 |
-| fs_cold_fastrc | ac | ugb_hz=2.3938e+06, phase_deg=-104.16, ugb_mhz=2.3938, pm_deg=75.844 |
-| fs_cold_fastrc | sleep | ivdd_a=-6.343e-11, ipd_na=0.06343 |
-| ss_hot_highvdd | ac | ugb_hz=1.9574e+06, phase_deg=-109.06, ugb_mhz=1.9574, pm_deg=70.94 |
-| ss_hot_highvdd | sleep | ivdd_a=-2.5242e-10, ipd_na=0.25242 |
-| ff_cold_lowvdd | ac | ugb_hz=2.0337e+06, phase_deg=-90.775, ugb_mhz=2.0337, pm_deg=89.225 |
-| ff_cold_lowvdd | sleep | ivdd_a=-6.3907e-11, ipd_na=0.063907 |
-| ff_hot_lowvdd | ac | ugb_hz=1.6179e+06, phase_deg=-99.741, ugb_mhz=1.6179, pm_deg=80.259 |
-| ff_hot_lowvdd | sleep | ivdd_a=-3.1064e-10, ipd_na=0.31064 |
-| sf_cold | bias | isink_a=1.0007e-06, isource_a=9.9855e-07, vds_sink_v=0.11881, isink_ua=1.0007, isource_ua=0.99855 |
-| sf_cold | rfc | gm_us=83.882, islew_ua=8.1619 |
-| sf_cold | classab | idle_ua=10.72, vabp_v=0.17171, vdd_t_v=0.27518, tvgn_v=0.73465 |
+| sf_cold | ac | ugb_hz=2.0176e+06, phase_deg=-93.465, ugb_mhz=2.0176, pm_deg=86.535 |
+| sf_cold | sleep | ivdd_a=-7.1115e-11, ipd_na=0.071115 |
+| sf_cold_fastrc | ac | ugb_hz=2.3817e+06, phase_deg=-106.91, ugb_mhz=2.3817, pm_deg=73.086 |
+| sf_cold_fastrc | sleep | ivdd_a=-7.1115e-11, ipd_na=0.071115 |
+| fs_cold | ac | ugb_hz=2.0503e+06, phase_deg=-92.623, ugb_mhz=2.0503, pm_deg=87.377 |
+| fs_cold | sleep | ivdd_a=-7.1225e-11, ipd_na=0.071225 |
+| fs_cold_fastrc | ac | ugb_hz=2.4239e+06, phase_deg=-106, ugb_mhz=2.4239, pm_deg=74.003 |
+| fs_cold_fastrc | sleep | ivdd_a=-7.1225e-11, ipd_na=0.071225 |
+| ss_hot_highvdd | ac | ugb_hz=1.9797e+06, phase_deg=-111.35, ugb_mhz=1.9797, pm_deg=68.645 |
+| ss_hot_highvdd | sleep | ivdd_a=-3.3882e-10, ipd_na=0.33882 |
+| ff_cold_lowvdd | ac | ugb_hz=2.0488e+06, phase_deg=-91.878, ugb_mhz=2.0488, pm_deg=88.122 |
+| ff_cold_lowvdd | sleep | ivdd_a=-7.1806e-11, ipd_na=0.071806 |
+| ff_hot_lowvdd | ac | ugb_hz=1.6345e+06, phase_deg=-101.19, ugb_mhz=1.6345, pm_deg=78.812 |
+| ff_hot_lowvdd | sleep | ivdd_a=-4.5488e-10, ipd_na=0.45488 |
+| sf_cold | bias | isink_a=9.8072e-07, isource_a=1.0074e-06, vds_sink_v=0.11892, isink_ua=0.98072, isource_ua=1.0074 |
+| sf_cold | rfc | gm_us=83.382, islew_ua=8.1145 |
+| sf_cold | classab | idle_ua=10.649, vabp_v=0.17181, vdd_t_v=0.27487, tvgn_v=0.73523 |
 | sf_cold | output | rzp_kohm=13.077, rzn_kohm=12.59, ccp_pf=3.5489, ccn_pf=3.6115 |
-| sf_cold_fastrc | bias | isink_a=1.0007e-06, isource_a=9.9855e-07, vds_sink_v=0.11881, isink_ua=1.0007, isource_ua=0.99855 |
-| sf_cold_fastrc | rfc | gm_us=83.882, islew_ua=8.1619 |
-| sf_cold_fastrc | classab | idle_ua=10.72, vabp_v=0.17171, vdd_t_v=0.27518, tvgn_v=0.73465 |
+| sf_cold_fastrc | bias | isink_a=9.8072e-07, isource_a=1.0074e-06, vds_sink_v=0.11892, isink_ua=0.98072, isource_ua=1.0074 |
+| sf_cold_fastrc | rfc | gm_us=83.382, islew_ua=8.1145 |
+| sf_cold_fastrc | classab | idle_ua=10.649, vabp_v=0.17181, vdd_t_v=0.27487, tvgn_v=0.73523 |
 | sf_cold_fastrc | output | rzp_kohm=9.8034, rzn_kohm=9.3478, ccp_pf=2.8237, ccn_pf=2.8899 |
-| fs_cold | bias | isink_a=1.0004e-06, isource_a=9.9896e-07, vds_sink_v=0.12792, isink_ua=1.0004, isource_ua=0.99896 |
-| fs_cold | rfc | gm_us=85.052, islew_ua=8.274 |
-| fs_cold | classab | idle_ua=10.56, vabp_v=0.2186, vdd_t_v=0.31686, tvgn_v=0.63502 |
+| fs_cold | bias | isink_a=1.0208e-06, isource_a=9.9035e-07, vds_sink_v=0.12674, isink_ua=1.0208, isource_ua=0.99035 |
+| fs_cold | rfc | gm_us=84.681, islew_ua=8.2395 |
+| fs_cold | classab | idle_ua=10.566, vabp_v=0.21861, vdd_t_v=0.31688, tvgn_v=0.63498 |
 | fs_cold | output | rzp_kohm=13.077, rzn_kohm=12.577, ccp_pf=3.5489, ccn_pf=3.6132 |
-| fs_cold_fastrc | bias | isink_a=1.0004e-06, isource_a=9.9896e-07, vds_sink_v=0.12792, isink_ua=1.0004, isource_ua=0.99896 |
-| fs_cold_fastrc | rfc | gm_us=85.052, islew_ua=8.274 |
-| fs_cold_fastrc | classab | idle_ua=10.56, vabp_v=0.2186, vdd_t_v=0.31686, tvgn_v=0.63502 |
+| fs_cold_fastrc | bias | isink_a=1.0208e-06, isource_a=9.9035e-07, vds_sink_v=0.12674, isink_ua=1.0208, isource_ua=0.99035 |
+| fs_cold_fastrc | rfc | gm_us=84.681, islew_ua=8.2395 |
+| fs_cold_fastrc | classab | idle_ua=10.566, vabp_v=0.21861, vdd_t_v=0.31688, tvgn_v=0.63498 |
 | fs_cold_fastrc | output | rzp_kohm=9.8034, rzn_kohm=9.3355, ccp_pf=2.8237, ccn_pf=2.8918 |
-| ss_hot_highvdd | bias | isink_a=1.0009e-06, isource_a=1.0011e-06, vds_sink_v=0.16805, isink_ua=1.0009, isource_ua=1.0011 |
-| ss_hot_highvdd | rfc | gm_us=71.455, islew_ua=9.4085 |
-| ss_hot_highvdd | classab | idle_ua=13.772, vabp_v=0.75138, vdd_t_v=0.31915, tvgn_v=1.0888 |
+| ss_hot_highvdd | bias | isink_a=1.0087e-06, isource_a=1.0026e-06, vds_sink_v=0.16672, isink_ua=1.0087, isource_ua=1.0026 |
+| ss_hot_highvdd | rfc | gm_us=71.119, islew_ua=9.367 |
+| ss_hot_highvdd | classab | idle_ua=13.363, vabp_v=0.75407, vdd_t_v=0.31717, tvgn_v=1.0924 |
 | ss_hot_highvdd | output | rzp_kohm=10.244, rzn_kohm=9.773, ccp_pf=2.8237, ccn_pf=2.8891 |
-| ff_cold_lowvdd | bias | isink_a=1.0007e-06, isource_a=9.9888e-07, vds_sink_v=0.11812, isink_ua=1.0007, isource_ua=0.99888 |
-| ff_cold_lowvdd | rfc | gm_us=84.608, islew_ua=8.2437 |
-| ff_cold_lowvdd | classab | idle_ua=10.55, vabp_v=0.1409, vdd_t_v=0.3555, tvgn_v=0.64253 |
+| ff_cold_lowvdd | bias | isink_a=9.8951e-07, isource_a=9.9659e-07, vds_sink_v=0.11789, isink_ua=0.98951, isource_ua=0.99659 |
+| ff_cold_lowvdd | rfc | gm_us=84.107, islew_ua=8.1955 |
+| ff_cold_lowvdd | classab | idle_ua=10.546, vabp_v=0.14036, vdd_t_v=0.35548, tvgn_v=0.64257 |
 | ff_cold_lowvdd | output | rzp_kohm=13.288, rzn_kohm=12.786, ccp_pf=3.5488, ccn_pf=3.6122 |
-| ff_hot_lowvdd | bias | isink_a=1.0008e-06, isource_a=1.0005e-06, vds_sink_v=0.15042, isink_ua=1.0008, isource_ua=1.0005 |
-| ff_hot_lowvdd | rfc | gm_us=72.015, islew_ua=9.4625 |
-| ff_hot_lowvdd | classab | idle_ua=11.467, vabp_v=0.31008, vdd_t_v=0.41759, tvgn_v=0.67344 |
+| ff_hot_lowvdd | bias | isink_a=9.9293e-07, isource_a=9.9876e-07, vds_sink_v=0.14996, isink_ua=0.99293, isource_ua=0.99876 |
+| ff_hot_lowvdd | rfc | gm_us=71.592, islew_ua=9.4106 |
+| ff_hot_lowvdd | classab | idle_ua=11.345, vabp_v=0.31053, vdd_t_v=0.41689, tvgn_v=0.6747 |
 | ff_hot_lowvdd | output | rzp_kohm=14.107, rzn_kohm=13.58, ccp_pf=3.5488, ccn_pf=3.6106 |

@@ -90,12 +90,16 @@ Seen in `signoff run signoff/caebuf.toml` on the extracted core after the change
 
 ## Stretch attempt 1: current-source units at four times the area
 
-Seen in `signoff sim build/stretch/schematic.toml noise --corner tt` and the offset runs of a scratch copy with every nfet unit at W 10 L 2 and every pfet unit at W 20 L 2 (schematic). The noise fell from 183.3 to 160.6 nV/rtHz against 80 nV/rtHz, because the level-shift path was only one of four contributors of about 100 nV/rtHz each. The offset read 2.35 mV over 30 samples and 2.59 mV over 300, but the extracted netlist with the same fingers resized and seeds 1 to 30 gave 3.37 mV, since the recycling mirrors, which hold half of the variance, were not touched. Nothing was kept in the product (Offset and noise, Attempts).
+Seen in `signoff sim build/stretch/schematic.toml noise --corner tt` and the offset runs of a scratch copy with every nfet unit at W 10 L 2 and every pfet unit at W 20 L 2 (schematic). The noise fell from 183.3 to 160.6 nV/rtHz against 80 nV/rtHz, because the level-shift path was only one of four contributors of about 100 nV/rtHz each. The offset read 2.35 mV over 30 samples and 2.59 mV over 300, but the extracted netlist with the same fingers resized and seeds 1 to 30 gave 3.37 mV, since the recycling mirrors, which hold half of the variance, were not touched. The change was kept only as part of attempt 3 (Offset and noise, Attempts).
 
 ## Stretch attempt 2: bottom mirror at W 5 L 1.5
 
-Seen in the same runs with attempt 1 and XM9, XM10 at W 5 L 1.5 (schematic): 139.3 nV/rtHz, and 2.06 mV over 30 samples, 2.39 mV over 300, 3.01 mV for the extracted draw. The input halves (102 nV/rtHz) alone exceed the noise limit, and their area is held by the INN capacitance. Nothing was kept in the product.
+Seen in the same runs with attempt 1 and XM9, XM10 at W 5 L 1.5 (schematic): 139.3 nV/rtHz, and 2.06 mV over 30 samples, 2.39 mV over 300, 3.01 mV for the extracted draw. The input halves (102 nV/rtHz) alone exceed the noise limit, and their area is held by the INN capacitance. The change was kept only as part of attempt 3.
 
 ## Stretch attempt 3: level-shift current at 1 uA
 
-Seen in the same runs with attempt 2 and the level shift at 1 uA (schematic): 130.1 nV/rtHz, the noise row still missed for the reason of attempt 2. The offset read 2.05 mV over 30 samples, 2.31 mV over 300 and about 2.60 mV for the extracted draw, with every binding row kept, but the three drawn amplifier blocks were not redrawn with the new sizes, so the attempt has no layout, LVS or extracted figure and was not carried into the product (Offset and noise, Outcome).
+Seen in the same runs with attempt 2 and the level shift at 1 uA (schematic): 130.1 nV/rtHz, so the noise row stays missed for the reason of attempt 2. The offset read 2.05 mV over 30 samples with every binding row kept, and the attempt was carried into the product, where the extracted core reads 2.22 mV and 130.3 nV/rtHz (`signoff sim signoff/caebuf.toml offset --corner tt -j 3`, `signoff sim signoff/caebuf.toml noise --corner tt`).
+
+## Unit copies of another finger width
+
+Seen in `signoff sim signoff/caebuf.toml ac step aol iq wake sleep noise --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0 -j 3` on the extracted core, after the first drawing of attempt 3: 33.9 uA of supply current at tt and 41.9 uA at ff_cold, against 27.7 and 31.9 uA on the schematic, and a unity-gain frequency 10% high. LVS matched, since it compares merged widths. The bias references XMR1, XMR2, XMR6 and XMR3 were drawn in fingers of W 5 and W 10, while the schematic and the other copies (the tail, XMLK, XMG1, XMAP, XMLS, XMH, XMAN) had fingers of W 10 and W 20. The kit's threshold depends on the finger width, so every mirror ratio to the references moved. Every copy of a unit now uses fingers of W 5 (nfet) or W 10 (pfet) in both the schematic and the layout, and the extracted core reads 27.7 uA at tt and 32.1 uA at ff_cold.

@@ -15,30 +15,30 @@ The NMOS input pair is split into four halves of 1 uA each, so the tail current 
 | Unity-gain frequency | fu = Gm1 / (2 pi Cc) | Cc = 2 x 3 pF |
 | Slew rate | SR = K I_T / Cc | 2 V/us |
 
-A half of W 16 um and L 1 um (four fingers) at 1 uA sits in weak inversion, with gm_h near 23 uS at tt. Both Miller capacitors load the stage, since T and VGN move together through the class-AB control, so Cc is the 6 pF of the two branches. With the effective mirror ratio below, the block bench of caebuf_rfc gives Gm1 = 78.5 uS at tt, 84.4 uS at ss_cold and 72.2 uS at ff_hot (extracted, `signoff run signoff/caebuf_core.toml`), and fu = 78.5 uS / (2 pi 6 pF) = 2.1 MHz. The follower loop of the ac bench crosses at 1.98 MHz at tt (extracted, `signoff run signoff/caebuf.toml`).
+A half of W 16 um and L 1 um (four fingers) at 1 uA sits in weak inversion, with gm_h near 23 uS at tt. Both Miller capacitors load the stage, since T and VGN move together through the class-AB control, so Cc is the 6 pF of the two branches. With the effective mirror ratio below, the block bench of caebuf_rfc gives Gm1 = 78.1 uS at tt, 84.0 uS at ss_cold and 71.8 uS at ff_hot (extracted, `signoff sim signoff/caebuf_core.toml rfc`), and fu = 78.1 uS / (2 pi 6 pF) = 2.1 MHz. The follower loop of the ac bench crosses at 2.00 MHz at tt (extracted, `signoff sim signoff/caebuf.toml ac --corner tt`).
 
 The mirror pole is gm(M3b) / (Cgg(M3b) + Cgg(M3a) + drain capacitance). The L 0.35 um mirrors keep it above 30 MHz, more than ten times fu.
 
 ## Effective mirror ratio
 
-M3a runs with 0.1 to 0.2 V across it, while its diode M3b has about 0.65 V. Drain-induced barrier lowering at L 0.35 um in weak inversion makes the current ratio about 2.4 instead of 3, and less when cold. The cascode branch therefore carries 1.29 uA at tt rather than 2 uA, 0.97 uA at ff_cold and 1.53 uA at ss_hot (operating-point runs of the schematic). The class-AB pair is drawn at 3/4 of its replicas d2 and d4, so that it runs near the replicas' current density, and the bottom mirror M9, M10 at the density of d3, so that node B sits near the level of VGN.
+M3a runs with 0.1 to 0.2 V across it, while its diode M3b has about 0.65 V. Drain-induced barrier lowering at L 0.35 um in weak inversion makes the current ratio about 2.4 instead of 3, and less when cold. The cascode branch therefore carries 1.29 uA at tt rather than 2 uA, 0.97 uA at ff_cold and 1.53 uA at ss_hot (operating-point runs of the schematic). The class-AB pair is drawn at 3/4 of its replicas d2 and d4, so that it runs near the replicas' current density, and the bottom mirror M9, M10 sets node B near the level of VGN. M9 and M10 are W 5 um, L 1.5 um, 2.5 times the area of the first cut's W 6 um, L 0.5 um for less offset and flicker noise (Offset and noise). Their threshold is lower than that of d3 at L 0.5 um, so they run at W/L 3.3 rather than at d3's density, and B sits 2 mV above VGN at tt.
 
-The floating source MFN, MFP of the summing branch must keep both devices on. When cold, B sits up to 37 mV below VGN, and an nmos copied from MABN would take the whole branch. MFN is half of MABN (W 0.75 um) and MFP 14/6 of MABP (W 14 um), so that the pmos keeps a fifth of the branch or more at every corner and level (0.23 at least, doc/operating_points.md) and holds A 10 to 54 mV under T.
+The floating source MFN, MFP of the summing branch must keep both devices on. B falls against VGN when cold, and with the first cut's bottom mirror it sat up to 37 mV below VGN, where an nmos copied from MABN would take the whole branch. MFN is half of MABN (W 0.75 um) and MFP 14/6 of MABP (W 14 um), so that the pmos keeps a fifth of the branch or more at every corner and level (0.27 at least, doc/operating_points.md) and holds A just under T.
 
 ## Slew
 
-In a full step the a-half of the driven side collapses its fold node and the b-half takes nearly the whole 4 uA tail, as planned. The K device does not reach 12 uA, though, because its drain-source voltage shrinks as the cascode above it carries more current: the block bench of caebuf_rfc, with the summing node held at mid-rail and 0.25 V of differential input, gives 9.1 uA at tt, 8.2 uA at ss_cold and 9.5 uA at ff_hot (extracted), for 1.5 V/us into 6 pF at tt. The settling rows keep a wide margin all the same.
+In a full step the a-half of the driven side collapses its fold node and the b-half takes nearly the whole 4 uA tail, as planned. The K device does not reach 12 uA, though, because its drain-source voltage shrinks as the cascode above it carries more current: the block bench of caebuf_rfc, with the summing node held at mid-rail and 0.25 V of differential input, gives 9.0 uA at tt, 8.2 uA at ss_cold and 9.4 uA at ff_hot (extracted), for 1.5 V/us into 6 pF at tt. The settling rows keep a wide margin all the same.
 
 ## Level shift and class-AB loops
 
-VDD - V(T) = Vsg(MP) - Vsg(Md). MP carries about 13 uA in ten fingers of W 10 um, L 0.5 um. Md carries 2 uA at L 0.15 um with its body on its source, in its own n-well, which removes the body effect that would otherwise add about 50 mV to Vsg(Md).
+VDD - V(T) = Vsg(MP) - Vsg(Md). MP carries about 13 uA in ten fingers of W 10 um, L 0.5 um. Md carries 1 uA at W 8 um, L 0.15 um with its body on its source, in its own n-well, which removes the body effect that would otherwise add about 50 mV to Vsg(Md).
 
 The translinear loops are
 
     VDD - Vsg(d1) + Vsg(Md') - Vsg(d2) = VDD - Vsg(MP) + Vsg(Md) - Vsg(MABP)
     Vgs(d3) + Vgs(d4) = Vgs(MN) + Vgs(MABN)
 
-With Md' at the current density of Md and d2 at that of MABP, Vsg(MP) = Vsg(d1), so the idle current of MP is its width ratio to d1, 100/14, times the 1 uA of d1, about 7 uA per uA. The NMOS loop gives the same for MN and d3. The operating-point tables (schematic) give 12.6 uA at tt, 10.4 uA at ss, 85 C and 17.2 uA at ff, -40 C, and the block bench of caebuf_classab gives 12.5 uA at tt (extracted).
+With Md' at the current density of Md and d2 at that of MABP, Vsg(MP) = Vsg(d1), so the idle current of MP is its width ratio to d1, 100/14, times the 1 uA of d1, about 7 uA per uA. The NMOS loop gives the same for MN and d3. The operating-point tables (schematic) give 12.5 uA at tt, 10.4 uA at ss, 85 C and 17.1 uA at ff, -40 C, and the block bench of caebuf_classab gives 12.2 uA at tt (extracted).
 
 ## Output stage and compensation
 
@@ -53,19 +53,19 @@ Each Miller branch is two cap_mim_m3_1 plates of 30 um by 25 um (1.5 pF each at 
 
 ## Bias
 
-Every current source is a multiple of one unit: nfet W 5 um, L 1 um at VBN, and pfet W 10 um, L 1 um at VBP, each 1 uA, and the three reference devices are cascoded like the sources that they set. The cascode gates come from diodes of W/L 1/24 (NMOS, XMR5 at W 1 um, L 3 um) and 1/23 (PMOS, XMR7 at W 1.4 um, L 1 um) of their cascodes' unit, which leave 50 mV or more of saturation margin on each source below a cascode at the five corners (doc/operating_points.md).
+Every current source is a multiple of one unit: nfet W 10 um, L 2 um (two fingers of W 5 um) at VBN, and pfet W 20 um, L 2 um (two fingers of W 10 um) at VBP, each 1 uA, and the three reference devices are cascoded like the sources that they set. The units have four times the area of the first cut's W 5 um, L 1 um and W 10 um, L 1 um, which halves the offset and flicker noise that the level-shift path injects into T (Offset and noise). Every copy keeps the finger width of its reference, because the kit's threshold depends on the finger width. The cascode gates come from diodes of W/L 1/24 (NMOS, XMR5 at W 1 um, L 3 um) and 1/23 (PMOS, XMR7 at W 1.4 um, L 1 um) of their cascodes' unit, which leave 50 mV or more of saturation margin on each source below a cascode at the five corners (doc/operating_points.md).
 
 ## Supply current
 
-| Branch | Design | With the effective ratio of 2.4 and 12.6 uA idle |
+| Branch | Design | With the effective ratio of 2.4 and 12.5 uA idle |
 |---|---|---|
 | Bias (three branches from VDD; IREF comes from outside) | 3 uA | 3 uA |
 | RFC stage, 2 (1 + K) I_T / 4 | 8 uA | 6.8 uA |
-| Level shift, PMOS replica chain, NMOS stack | 6 uA | 6 uA |
-| Output idle | 13 uA | 12.6 uA |
-| Total | 30 uA | 28.4 uA |
+| Level shift, PMOS replica chain, NMOS stack | 5 uA | 5 uA |
+| Output idle | 13 uA | 12.5 uA |
+| Total | 29 uA | 27.3 uA |
 
-The iq bench gives 29.0 uA at tt on the extracted core (`signoff run signoff/caebuf.toml`, row iq).
+The iq bench gives 27.7 uA at tt on the extracted core (`signoff sim signoff/caebuf.toml iq --corner tt`).
 
 ## Design values of the block benches
 
@@ -77,7 +77,7 @@ Each block of the core has a bench of its own in signoff/caebuf_core.toml, loade
 | rfc_gm | (1 + K) gm_h, about 80 uS | 40 uS or more | half the design value still gives fu above 1 MHz into 6 pF |
 | rfc_slew | K I_T, 12 uA (9 uA with the effective ratio) | 6 uA or more | 6 uA into 6 pF slews 0.5 V in 0.5 us, an eighth of the settling limit |
 | classab_vabp | 0.23 V or more | 0.1 V or more | the saturation voltage of the VABP sink |
-| classab_idle | 7 uA per uA of d1, about 13 uA | 8 to 22 uA | the output pole falls with gm_out below 8 uA; 22 uA of idle current and the 16.4 uA of the other branches stay under the 40 uA supply limit |
+| classab_idle | 7 uA per uA of d1, about 13 uA | 8 to 22 uA | the output pole falls with gm_out below 8 uA; 22 uA of idle current and the 15.3 uA of the other branches stay under the 40 uA supply limit |
 | classab_headroom | VDD - V(T) of 0.25 V or more | 0.2 V or more | the fold source and its cascode above T each need about 0.1 V |
 | output_cc | 3 pF | 2.5 to 3.8 pF | 2 pF gave 53.6 degrees in the worst mismatch sample at ff_hot; the high capacitor corner reads 3.55 pF |
 | output_rz | 11 kohm | 8 to 15 kohm | about 4 kohm gave 55 degrees at tt and 19 kohm lifted fu more than the margin needs; the resistor corners read 9.8 and 13.3 kohm |
