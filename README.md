@@ -59,6 +59,8 @@ All figures below are from the extracted core, and those of the model rows from 
 | Model: output noise integrated over the ADC band | none | 114.3 | uVrms | ss_hot | model fitted from the extracted core | no limit (stretch) |
 
 Worst figure of each row over its corners and samples, from `signoff run signoff/caebuf.toml`.
+
+These figures predate the resizing of the current-source units, the bottom mirror and the level shift for the offset row. Offset and noise (section Carried into the product) gives the rows of the resized extracted core from `signoff sim`: the offset row is met at 2.22 mV and the noise row reads 130.3 nV/rtHz. `make results` rewrites this table after the next `signoff run`.
 <!-- end of results -->
 
 ## Use
@@ -69,6 +71,7 @@ Worst figure of each row over its corners and samples, from `signoff run signoff
 | `make test` | the test command: pytest of the measurement code, the layout, `signoff run` on signoff/caebuf.toml and signoff/caebuf_core.toml, then signoff/pending |
 | `make doc/operating_points.md` | rewrites the operating-point tables (schematic) |
 | `make mismatch` | pm and iq with 30 fixed-seed samples at each of the five corners, into doc/mismatch.md |
+| `python3 tools/contributors.py noise` or `offset` | per-device noise at 10 kHz or offset sigma at tt, referred to the input (add `--schematic` for the schematic) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, into doc/crossings.md |
 | `make plots` | the ac, step, wake and aol benches at the five corners, the noise bench at tt and the model bench at tt and ff_hot through `signoff sim`, drawn into doc/plots/ |
 | `make doc/layout.png` | draws the four built cells into doc/layout.png |
@@ -87,6 +90,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | doc/hand_calculations.md | sizing of the RFC stage, the class-AB loops, the compensation and the block benches' design values |
 | doc/operating_points.md | headroom, idle current and saturation margins at the five corners and three levels, generated (schematic) |
 | doc/mismatch.md | phase margin and supply current over 30 mismatch samples at each corner, generated (extracted core) |
+| doc/offset_and_noise.md | contributors of the offset and noise stretch rows and the attempts at them |
 | doc/crossings.md | block and macro benches at the crossings of the specification's ranges, generated (extracted core) |
 | doc/plots/ | loop gain, step, wake-up, open-loop gain, noise and model-against-transistor plots, generated (extracted core) |
 | doc/layout.png | the four drawn cells, generated from the built GDS |
