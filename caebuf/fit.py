@@ -21,6 +21,20 @@ OPEN_LOOP_SPAN = 1.5
 
 MIRROR_STARTS = (3e-9, 30e-9, 300e-9)
 
+# largest rms misfit of the large-signal fit, in asinh units of the 1 mV band
+LARGE_SIGNAL_TOLERANCE = 1.0
+
+
+@dataclasses.dataclass
+class OpenLoop:
+    """The fitted response; p2_bounded is set when p2 ends on a bound of its range,
+    where the data do not place it."""
+    a0: float
+    p1: float
+    p2: float
+    zero: float
+    p2_bounded: bool
+
 
 def two_pole(frequency, a0, p1, p2, zero):
     s = 2j * math.pi * np.asarray(frequency, dtype=float)
@@ -74,7 +88,8 @@ def fit_open_loop(frequency, gain, span=OPEN_LOOP_SPAN):
     if misfit > OPEN_LOOP_TOLERANCE:
         raise FitError(f"open-loop fit leaves an rms misfit of {misfit:.3g}, more than {OPEN_LOOP_TOLERANCE}")
     q = result.x
-    return math.exp(q[0]), math.exp(q[1]), math.exp(q[2]), zero_of(q)
+    bounded = not lowest + 1e-6 < q[2] < highest - 1e-6
+    return OpenLoop(math.exp(q[0]), math.exp(q[1]), math.exp(q[2]), zero_of(q), bounded)
 
 
 def slew_rates(time, output):
@@ -138,11 +153,18 @@ def fit_large_signal(buffer, application, transistors, settle_band=1e-3):
     best = None
     for mirror in MIRROR_STARTS:
         result = least_squares(residual, [math.log(rise), math.log(fall), math.log(mirror)], bounds=bounds,
-                               diff_step=1e-3, max_nfev=300)
+                               diff_step=1e-3, max_nfev=60)
         if result.success and (best is None or result.cost < best.cost):
             best = result
     if best is None:
         raise FitError("large-signal fit did not converge from any start")
+    misfit = math.sqrt(np.mean(best.fun ** 2))
+    if misfit > LARGE_SIGNAL_TOLERANCE:
+        raise FitError(f"large-signal fit leaves an rms misfit of {misfit:.3g}, more than "
+                       f"{LARGE_SIGNAL_TOLERANCE}")
+    if np.any(best.active_mask != 0):
+        names = [name for name, active in zip(("SR+", "SR-", "mirror time"), best.active_mask) if active]
+        raise FitError(f"large-signal fit ends on a bound of {', '.join(names)}")
     return tuple(math.exp(value) for value in best.x)
 
 

@@ -40,9 +40,18 @@ class Buffer:
         return self.a0 * self.p1
 
     @property
+    def half_tail(self):
+        # J, half the tail current in volts per second of the Miller node: K J is the mean slew
+        return (self.slew_rise + self.slew_fall) / (2 * RECYCLING)
+
+    @property
     def slope_voltage(self):
-        # gm = GBW at ve = 0 and K * J = SR fix the pair's n * UT
-        return (RECYCLING + 1) * (self.slew_rise + self.slew_fall) / 2 / (2 * RECYCLING * self.gbw)
+        # vt, the pair's I / gm, from gm = GBW at ve = 0
+        return (RECYCLING + 1) * self.half_tail / (2 * self.gbw)
+
+    @property
+    def idle(self):
+        return self.half_tail * (RECYCLING - 1) / 2
 
     def open_loop(self, frequency):
         s = 2j * math.pi * np.asarray(frequency, dtype=float)
@@ -52,26 +61,23 @@ class Buffer:
         frequency = np.asarray(frequency, dtype=float)
         return self.noise_white * np.sqrt(1 + (self.flicker_corner / frequency) ** self.flicker_slope)
 
-    def idle(self, slew):
-        return slew / RECYCLING * (RECYCLING - 1) / 2
-
     def branches(self, ve):
         """How far the currents of the two folding cascodes stand from their idle values,
         in V/s of the Miller node: M5 feeds the summing mirror and M6 the Miller node,
         and neither current can go below zero."""
         # J (K s - (1 - s)) - J (K - 1) / 2 = J (K + 1) tanh(ve / 2 vt) / 2, free of cancellation
-        swing = (RECYCLING + 1) / 2 * math.tanh(ve / (2 * self.slope_voltage))
-        summing = max(-self.idle(self.slew_rise), self.slew_rise / RECYCLING * swing)
-        direct = max(-self.idle(self.slew_fall), -self.slew_fall / RECYCLING * swing)
-        return summing, direct
+        swing = self.half_tail * (RECYCLING + 1) / 2 * math.tanh(ve / (2 * self.slope_voltage))
+        return max(-self.idle, swing), max(-self.idle, -swing)
 
     def first_stage(self, ve, mirror=None):
         """The current into the Miller node; the summing branch arrives through the
-        mirror when the mirror's current is given."""
+        mirror when the mirror's current is given. The branches slew at K J either way,
+        and a factor that is 1 at ve = 0 turns that into SR+ and SR-."""
         summing, direct = self.branches(ve)
         if mirror is not None:
-            summing = mirror - self.idle(self.slew_rise)
-        return summing - direct
+            summing = mirror - self.idle
+        spread = (self.slew_rise - self.slew_fall) / (self.slew_rise + self.slew_fall)
+        return (1 + spread * math.tanh(ve / (2 * self.slope_voltage))) * (summing - direct)
 
     def check(self):
         for name in ("a0", "p1", "p2", "slew_rise", "slew_fall", "noise_white"):
@@ -113,22 +119,26 @@ class Circuit:
     The first stage is the recycling folded cascode. With s = 1 / (1 + exp(-ve / vt)),
     the folding branches carry, in volts per second of the Miller node,
 
-        i5 = max(0, J+ (K s - (1 - s)))        into the summing mirror (M5)
-        i6 = max(0, J- (K (1 - s) - s))        into the Miller node (M6)
+        i5 = max(0, J (K s - (1 - s)))          into the summing mirror (M5)
+        i6 = max(0, J (K (1 - s) - s))          into the Miller node (M6)
 
-    so that each starves once |ve| exceeds vt ln K, and the slews are SR+ = K J+ and
-    SR- = K J-. vt follows from gm = GBW at ve = 0. The summing mirror's output m
-    follows i5 at a speed proportional to m, as a diode node in weak inversion does,
-    so it returns late after a falling slew has emptied it. x2 follows the Miller
-    node x1 through the second pole, and the zero feeds x1 forward:
+    so that each runs dry once |ve| exceeds vt ln K. Their difference saturates at
+    K J, the mean of SR+ and SR-, and the factor 1 + d tanh(ve / 2 vt), with
+    d = (SR+ - SR-) / (SR+ + SR-), sets the two slews apart without touching the
+    transconductance, which is GBW at ve = 0 and fixes vt. The summing mirror's
+    output m follows i5 at a speed proportional to m, as a diode node in weak
+    inversion does, so it returns late after a falling slew has emptied it. x2
+    follows the Miller node x1 through the second pole, and the zero feeds x1
+    forward:
 
         ve   = VREF + Vos - beta * OUT - (1 - beta) * vsrc
-        m'   = (i5 - m) * m / (m0 * tm)              m0 = J+ (K - 1) / 2, the idle i5
-        x1'  = (m - m0) - (i6 - m6) - p1 * x1        m6 = J- (K - 1) / 2
+        m'   = (i5 - m) * m / (m0 * tm)                     m0 = J (K - 1) / 2
+        x1'  = (1 + d tanh(ve / 2 vt)) ((m - m0) - (i6 - m0)) - p1 * x1
         x2'  = p2 * (x1 - x2)
         OUT  = x2 + (p2 / z) * (x1 - x2)
 
-    With tm = 0 the mirror is instant and m = i5.
+    With tm = 0 the mirror is instant and m = i5. x1 and OUT are measured from 0 V,
+    so Vos is the offset that brings OUT to its level at ve = 0.
     """
 
     def __init__(self, buffer, application):
@@ -152,7 +162,7 @@ class Circuit:
         if buffer.mirror_time == 0:
             return [buffer.first_stage(ve) - buffer.p1 * x1, buffer.p2 * (x1 - x2), 0.0]
 
-        idle = buffer.idle(buffer.slew_rise)
+        idle = buffer.idle
         summing = idle + buffer.branches(ve)[0]
         speed = max(mirror, MIRROR_FLOOR * idle) / (idle * buffer.mirror_time)
         return [buffer.first_stage(ve, mirror) - buffer.p1 * x1, buffer.p2 * (x1 - x2),
@@ -175,7 +185,7 @@ class Circuit:
 
     def rest(self, source):
         output = self.settled(source)
-        summing = self.buffer.idle(self.buffer.slew_rise) + self.buffer.branches(self.error(output, source))[0]
+        summing = self.buffer.idle + self.buffer.branches(self.error(output, source))[0]
         return np.array([output, output, summing])
 
     def linear(self, state, source, tolerance=1e-3):
@@ -183,12 +193,15 @@ class Circuit:
         ve = self.error(self.output(state), source)
         mirror = state[2] - self.rest(source)[2]
         return (abs(ve) < tolerance * buffer.slope_voltage
-                and abs(mirror) < tolerance * buffer.idle(buffer.slew_rise))
+                and abs(mirror) < tolerance * buffer.idle)
 
     def linear_hold(self, state, duration, source):
-        """The state after a time with the source held, once the first stage is linear.
+        """The rest state, and the distance from it after a time with the source held,
+        once the first stage is linear.
 
-        Near rest x' = J (x - x_rest), so x(t) = x_rest + exp(J t) (x(0) - x_rest).
+        Near rest x' = J (x - x_rest), so x(t) - x_rest = exp(J t) (x(0) - x_rest). The
+        distance is returned apart from the rest state, because it can be far smaller
+        than the resolution of a level near 1 V.
         """
         rest = self.rest(source)
         jacobian = np.empty((3, 3))
@@ -197,7 +210,7 @@ class Circuit:
             step[column] = 1e-6 * max(1.0, abs(rest[column]))
             jacobian[:, column] = (np.subtract(self.derivative(rest + step, source),
                                                self.derivative(rest - step, source)) / (2 * step[column]))
-        return rest + expm(jacobian * duration) @ (np.asarray(state) - rest)
+        return rest, expm(jacobian * duration) @ (np.asarray(state) - rest)
 
     def respond(self, times, source_points, state=None):
         """OUT at the given times for a piecewise-linear source, and the final state."""
@@ -275,17 +288,23 @@ def frame_error_lsb(circuit, levels, window=5e-6, edge=10e-9, chunk=0.25e-6, bit
     sources = circuit.application.ideal(levels)
     state = circuit.rest(sources[0])
     previous = sources[0]
+    share = circuit.buffer.p2 / circuit.buffer.zero
+    chunks = math.ceil(window / chunk - 1e-9)
     worst = 0.0
     for source in sources:
         points = [(0.0, previous), (edge, source), (window, source)]
-        elapsed = 0.0
-        while elapsed < window and (elapsed <= edge or not circuit.linear(state, source)):
-            stop = min(window, elapsed + chunk)
-            _, state = circuit.respond([elapsed, stop], points, state)
-            elapsed = stop
-        if elapsed < window:
-            state = circuit.linear_hold(state, window - elapsed, source)
-        worst = max(worst, abs(circuit.output(state) - circuit.settled(source)))
+        done = 0
+        while done < chunks and (done == 0 or not circuit.linear(state, source)):
+            start, stop = done * chunk, min(window, (done + 1) * chunk)
+            _, state = circuit.respond([start, stop], points, state)
+            done += 1
+        if done < chunks:
+            rest, distance = circuit.linear_hold(state, window - done * chunk, source)
+            error = share * distance[0] + (1 - share) * distance[1]
+            state = rest + distance
+        else:
+            error = circuit.output(state) - circuit.settled(source)
+        worst = max(worst, abs(error))
         previous = source
     return worst / (full_scale / 2 ** bits)
 

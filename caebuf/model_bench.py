@@ -22,6 +22,7 @@ DECKS = {
     "step": ROOT / "benches" / "step.sp",
 }
 STEP_STOP = 12e-6
+OPEN_LOOP_LEVEL = 0.9
 NOISE_FIT_HZ = 300e3
 FRAME_SEED = 1
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -83,15 +84,20 @@ def directions(figures):
 
 def run(folder, header, netlist, temperature):
     openloop = run_deck("openloop", header, netlist, folder)
-    offset = needed(openloop, "vos_mv", "openloop") * 1e-3
+    vos = needed(openloop, "vos_mv", "openloop") * 1e-3
     resistor = needed(openloop, "resistor_kohm", "openloop") * 1e3
     run_deck("slew", header, netlist, folder)
     noise = run_deck("noise", header, netlist, folder)
     needed(noise, "en_nv", "noise")
     run_deck("step", header, netlist, folder)
 
-    response = read_raw(folder / "openloop.raw", scale="frequency")
-    a0, p1, p2, zero = fit_open_loop(response.frequency, response["gain"])
+    record = read_raw(folder / "openloop.raw", scale="frequency")
+    response = fit_open_loop(record.frequency, record["gain"])
+    a0, p1, p2, zero = response.a0, response.p1, response.p2, response.zero
+
+    # the deck holds OUT at 0.9 V with V(INP) - V(INN) = vos, and the model's OUT is
+    # A0 ve from 0 V, so its offset is what moves ve from vos to 0.9 V / A0
+    offset = OPEN_LOOP_LEVEL / a0 - vos
     density = read_raw(folder / "noise.raw", scale="frequency")
     white, corner, slope = fit_noise(density.frequency, density["inoise_spectrum"], NOISE_FIT_HZ)
     application = Application(temperature, r_input=resistor, r_feedback=resistor)
@@ -115,10 +121,11 @@ def run(folder, header, netlist, temperature):
         ("gbw_mhz", buffer.gbw / (2 * math.pi) / 1e6),
         ("p1_hz", p1 / (2 * math.pi)),
         ("p2_mhz", p2 / (2 * math.pi) / 1e6),
+        ("p2_bound", float(response.p2_bounded)),
         ("zero_mhz", zero / (2 * math.pi) / 1e6),
         ("slew_rise_v_us", slew_rise / 1e6),
         ("slew_fall_v_us", slew_fall / 1e6),
-        ("vos_mv", offset * 1e3),
+        ("vos_mv", vos * 1e3),
         ("mirror_ns", mirror * 1e9),
         ("noise_white_nv", white * 1e9),
         ("flicker_corner_khz", corner / 1e3),

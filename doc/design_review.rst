@@ -259,3 +259,63 @@ Found in the sign-off of the extracted core
      - serious
      - Servo gain lowered from 1e3 to 100; every operating point of the bench converges in gmin stepping at the five corners.
      - row aol; Design failures, Open-loop gain bench in a false operating point
+
+Review of the behavioural model
+-------------------------------
+
+The model, its fits and its bench (caebuf/model.py, caebuf/fit.py, caebuf/model_bench.py, benches/model/, doc/model.md and their tests) were read against the specification's paragraphs on the model and its check by a reviewer who had no part in them. The review worked cases in scratch scripts on the records of one ``signoff sim signoff/caebuf.toml model --corner tt`` run, with the circuit of the offset attempts in place, and mutated a copy of the code to test the tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - With SR+ = 1 V/us and SR- = 2 V/us the first stage saturated at 1.33 and -1.67 V/us, because each edge mixed the two branches' scales, so the printed SR+ and SR- were not the model's slews.
+     - serious
+     - Both branches take J = (SR+ + SR-)/2K, and a factor 1 + d tanh(ve/2vt) that is 1 at ve = 0 sets the two saturations at exactly SR+ and SR-.
+     - tests/test_model.py, test_first_stage_saturates_at_each_slew_and_keeps_its_transconductance
+   * - M2
+     - At tt the fitted p2 sat exactly on its upper bound (119.7 MHz, 40 times the fit's last frequency); refitting with the bound at 10, 40 and 200 times moved p2 with the bound and the settling error by 0.2%. The printed p2 was set by the bound, not by the data.
+     - serious
+     - The fit reports when p2 ends on a bound; the bench prints p2_bound, and the datasheet marks such a p2 as a bound. The simulated settling does not depend on it.
+     - tests/test_model.py, test_two_pole_fit_flags_a_second_pole_beyond_its_range
+   * - M3
+     - The model's OUT is A0 ve from 0 V, and the deck reads V(INP) - V(INN) with OUT at 0.9 V; taking that reading as Vos put the model's rest level 57 to 60 uV below the transistors', and a 4 mV offset would have moved it by 16 mV.
+     - serious
+     - Vos = 0.9 V/A0 - (V(INP) - V(INN)).
+     - tests/test_model.py, test_rest_level_of_an_inverting_stage_with_offset
+   * - M4
+     - A large-step record with a 30 mV tail of 1.5 us that the model cannot follow gave a fit with its mirror time on the lower bound and an rms misfit of 2.47, and the bench printed every figure and exited 0.
+     - serious
+     - The large-signal fit fails above an rms misfit of 1.0 (asinh scale of 1 mV) or with a parameter on a bound. The genuine records of the five corners leave 0.18 to 0.65.
+     - tests/test_model.py, test_large_signal_fit_fails_on_a_record_it_cannot_follow and test_large_signal_fit_recovers_a_known_model
+   * - M5
+     - The agreement at tt rests on fitting SR+, SR- and tm against the whole 1 V record, settling included; with SR+ and SR- from the 25-75% slopes and an instant mirror, tt gives 24.9%.
+     - serious
+     - Kept, and stated in Behavioural model, Agreement with the transistors. The fit uses the 1 V step only, and the judged 0.5 V step is not part of it; the specification asks for slew limits from block benches, and the mirror's time constant is a parameter of the same large-step bench.
+     - row model_agreement
+   * - M6
+     - The results quoted in Behavioural model and signoff/pending came from the circuit before the offset attempts.
+     - serious
+     - Rerun on the present circuit with ``signoff run signoff/caebuf.toml``, and the tables and the pending row rewritten from it.
+     - Behavioural model, Results; the datasheet's model table
+   * - M7
+     - Halving the buffer's noise in the output-noise integral, using the wrong noise gain, or taking the fastest edge in slew_rates all left the tests passing; the large-signal fit had no test.
+     - minor
+     - Known-answer tests of the buffer's output noise alone, of two unequal edges in both orders, and of the large-signal fit.
+     - tests/test_model.py
+   * - M8
+     - frame_error_lsb with a window of 1.5 us summed its 0.25 us chunks to 1.4999999999999998 us, and the 2e-22 s segment left stopped the integrator.
+     - minor
+     - The chunk ends are taken from an integer count.
+     - tests/test_model.py, test_frame_record_takes_any_window
+   * - M9
+     - frame_error_lsb was the difference of two levels near 1 V, so its 1e-12 LSB (and 0 at the fast corners) was rounding.
+     - minor
+     - The distance from rest is carried apart from the rest level through the linear part of each window, so the figure is the decayed error itself.
+     - Behavioural model, Long records

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from caebuf.fit import FitError, fit_noise, fit_open_loop, slew_rates, two_pole
+from caebuf.fit import FitError, fit_large_signal, fit_noise, fit_open_loop, slew_rates, two_pole
 from caebuf.measure import step_figures
 from caebuf.model import (Application, Buffer, Circuit, ModelError, frame_error_lsb, frame_levels,
                           output_noise_uvrms, replay, settling_error_pct)
@@ -44,8 +44,15 @@ def test_two_pole_fit(zero_hz):
     frequency = np.logspace(0, 9, 181)
     known = (1.2e5, TWO_PI * 16, TWO_PI * 6e6, TWO_PI * zero_hz)
     fitted = fit_open_loop(frequency, two_pole(frequency, *known))
-    for value, expected in zip(fitted, known):
+    for value, expected in zip((fitted.a0, fitted.p1, fitted.p2, fitted.zero), known):
         assert value == pytest.approx(expected, rel=0.02)
+    assert not fitted.p2_bounded
+
+
+def test_two_pole_fit_flags_a_second_pole_beyond_its_range():
+    frequency = np.logspace(0, 9, 181)
+    fitted = fit_open_loop(frequency, two_pole(frequency, 1.2e5, TWO_PI * 16, TWO_PI * 2e9, -TWO_PI * 12e6))
+    assert fitted.p2_bounded
 
 
 def test_two_pole_fit_rejects_a_response_it_cannot_follow():
@@ -171,3 +178,84 @@ def test_model_refuses_bad_parameters():
         Circuit(buffer(p2=-1.0), Application(27))
     with pytest.raises(ModelError):
         Circuit(buffer(mirror_time=math.nan), Application(27))
+
+
+# known answers of the first stage and the rest point
+
+def test_first_stage_saturates_at_each_slew_and_keeps_its_transconductance():
+    model = buffer(slew_rise=1e6, slew_fall=2e6)
+    assert model.first_stage(1.0) == pytest.approx(1e6, rel=1e-5)
+    assert model.first_stage(-1.0) == pytest.approx(-2e6, rel=1e-5)
+    # an emptied summing mirror gives the whole falling slew
+    assert model.first_stage(-1.0, mirror=0.0) == pytest.approx(-2e6, rel=1e-5)
+    small = 1e-7
+    slope = (model.first_stage(small) - model.first_stage(-small)) / (2 * small)
+    assert slope == pytest.approx(model.gbw, rel=1e-6)
+
+
+def test_rest_level_of_an_inverting_stage_with_offset():
+    # with ve = OUT / A0 at rest, OUT = A0 (VREF + Vos - (1 - beta) vsrc) / (1 + A0 beta)
+    application = Application(27)
+    model = buffer(offset=2e-3, a0=1e4, p1=TWO_PI * 200)
+    beta = application.beta
+    expected = 1e4 * (0.9 + 2e-3 - (1 - beta) * 0.65) / (1 + 1e4 * beta)
+    assert Circuit(model, application).settled(0.65) == pytest.approx(expected, rel=1e-7)
+
+
+def test_output_noise_of_the_buffer_alone():
+    # at 0 K only the buffer's white noise is left, and the noise gain is 1 / beta = 2
+    application = Application(-273.15, r_source=0.0, r_reference=0.0)
+    white = buffer(noise_white=50e-9, flicker_corner=0.0)
+    expected = 1e6 * 50e-9 / application.beta * math.sqrt(100e3 - 1)
+    assert output_noise_uvrms(white, application) == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(1e6, 2e6), (2e6, 1e6)])
+def test_slew_rates_take_the_slowest_edge_of_each_direction(first, second):
+    # two rising edges of unequal slope, in both orders, and one falling edge at 3 V/us
+    corners = [0, 1e-6, 1e-6 + 1 / first, 3e-6, 3e-6 + 1 / 3e6, 5e-6, 5e-6 + 1 / second, 8e-6]
+    levels = [0.4, 0.4, 1.4, 1.4, 0.4, 0.4, 1.4, 1.4]
+    time = np.linspace(0, 8e-6, 16001)
+    rise, fall = slew_rates(time, np.interp(time, corners, levels))
+    assert rise == pytest.approx(1e6, rel=2e-3)
+    assert fall == pytest.approx(3e6, rel=2e-3)
+
+
+# the large-signal fit
+
+LARGE_STEP = step_record([(0, 0.4), (0.5e-6, 0.4), (0.51e-6, 1.4), (3e-6, 1.4), (3.01e-6, 0.4), (5.5e-6, 0.4)],
+                         stop=5.5e-6)
+
+
+def recorded(model, tail=0.0):
+    replayed = replay(Circuit(model, Application(27)), LARGE_STEP)
+    output = replayed["v(out)"].copy()
+    time = replayed.time
+    for start in (0.5e-6, 3e-6):
+        after = time > start
+        output[after] += tail * np.exp(-(time[after] - start) / 1.5e-6)
+    vectors = dict(replayed.vectors, **{"v(out)": output})
+    return Raw("case", "case", "Transient Analysis", list(vectors), vectors)
+
+
+def test_large_signal_fit_recovers_a_known_model():
+    known = buffer()
+    start = dataclasses.replace(known, slew_rise=1.0, slew_fall=1.0, mirror_time=0.0)
+    rise, fall, mirror = fit_large_signal(start, Application(27), recorded(known))
+    assert rise == pytest.approx(known.slew_rise, rel=0.02)
+    assert fall == pytest.approx(known.slew_fall, rel=0.02)
+    assert mirror == pytest.approx(known.mirror_time, rel=0.05)
+
+
+def test_large_signal_fit_fails_on_a_record_it_cannot_follow():
+    known = buffer()
+    start = dataclasses.replace(known, slew_rise=1.0, slew_fall=1.0, mirror_time=0.0)
+    with pytest.raises(FitError):
+        fit_large_signal(start, Application(27), recorded(known, tail=0.03))
+
+
+@pytest.mark.parametrize("window", [1.25e-6, 1.5e-6, 5e-6])
+def test_frame_record_takes_any_window(window):
+    # 1.25 and 1.5 us once left a segment of 1e-22 s from summed chunks
+    found = frame_error_lsb(Circuit(buffer(), Application(27)), [0.9, 1.2, 0.6], window=window)
+    assert math.isfinite(found) and found >= 0

@@ -27,12 +27,12 @@ CORE_COMMAND = "`signoff run signoff/caebuf_core.toml`"
 MODEL_PARAMETERS = (
     ("a0_db", "Open-loop gain A0", "dB"),
     ("gbw_mhz", "Gain-bandwidth product", "MHz"),
-    ("p2_mhz", "Second pole p2", "MHz"),
+    ("p2_mhz", "Second pole p2 (bound: not placed by the data, at the top of its range)", "MHz"),
     ("zero_mhz", "Zero, as fitted", "MHz"),
     ("slew_rise_v_us", "Slew rate SR+", "V/us"),
     ("slew_fall_v_us", "Slew rate SR-", "V/us"),
-    ("mirror_ns", "Recycling mirror time constant", "ns"),
-    ("vos_mv", "Input offset", "mV"),
+    ("mirror_ns", "Summing mirror time constant", "ns"),
+    ("vos_mv", "V(INP) - V(INN) with OUT held at 0.9 V", "mV"),
     ("noise_white_nv", "White input noise density", "nV/rtHz"),
     ("flicker_corner_khz", "Flicker noise corner", "kHz"),
     ("flicker_slope", "Flicker noise slope", ""),
@@ -219,7 +219,13 @@ def model_table(run, corners, report):
         values = [logs[corner][name] for corner in corners]
         if not all(math.isfinite(value) for value in values):
             raise DatasheetError(f"the model bench printed {name} = {values} over {corners}")
-        lines.append((about, unit, *(number(value) for value in values)))
+        cells = [number(value) for value in values]
+        if name == "p2_mhz":
+            flags = [logs[corner].get("p2_bound") for corner in corners]
+            if any(flag not in (0.0, 1.0) for flag in flags):
+                raise DatasheetError(f"the model bench printed p2_bound = {flags} over {corners}")
+            cells = [f"{cell} (bound)" if flag else cell for cell, flag in zip(cells, flags)]
+        lines.append((about, unit, *cells))
 
     return (f"Parameters fitted by the model bench of {MODELS_COMMAND} of {report['date']} at "
             f"each corner, from block benches {report['netlists']}, and the "

@@ -41,26 +41,24 @@ All figures below are from the extracted core, and those of the model rows from 
 <!-- results: written by tools/results_table.py -->
 | Row | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| Unity-gain bandwidth into 10 pF | at least 1 | 1.594 | MHz | ss_hot | extracted core | met |
-| Phase margin into 10 pF | at least 55 | 72.06 | deg | ff_hot | extracted core | met |
-| Settling to 0.1% of a 0.5 V step, gain -1, typical corner | at most 4 | 1.14 | us | tt | extracted core | met |
-| Settling to 0.1% of a 0.5 V step, gain -1 | at most 4 | 1.386 | us | ss_hot | extracted core | met |
-| Open-loop gain, outputs 0.15 V to VDD - 0.15 V, 100 kohm to mid-rail | at least 70 | 87.43 | dB | ss_hot | extracted core | met |
-| Wake-up from EN to 0.1% settling | at most 10 | 1.42 | us | ff_cold | extracted core | met |
-| Power-down supply current, EN low, reference stopped | at most 300 | 0.3388 | nA | ff_hot | extracted core | met |
-| Quiescent supply current | at most 40 | 29.01 | uA | tt | extracted core | met |
-| Model against transistors, 0.1% settling time of the 0.5 V step | at most 15 | 43.14 | % | ff_hot | model fitted from the extracted core | missed |
-| Settling to 0.1% of a 0.5 V step, every mismatch sample | at most 4 | 1.266 | us | tt sample 8 | extracted core | met |
-| Phase margin into 10 pF, every mismatch sample | at least 55 | 73.26 | deg | tt sample 2 | extracted core | met |
-| Quiescent supply current, every mismatch sample | at most 40 | 32.88 | uA | tt sample 3 | extracted core | met |
-| Input offset sigma, untrimmed | at most 3 | 3.946 | mV | tt, sigma of 30 samples | extracted core | missed (stretch) |
-| Input-referred noise at 10 kHz | at most 80 | 183.4 | nV/rtHz | tt | extracted core | missed (stretch) |
-| Model: settling error at the end of a 5 us window over a frame, 10-bit LSB | none | 3.005e-09 | LSB | ss_hot | model fitted from the extracted core | no limit (stretch) |
-| Model: output noise integrated over the ADC band | none | 114.3 | uVrms | ss_hot | model fitted from the extracted core | no limit (stretch) |
+| Unity-gain bandwidth into 10 pF | at least 1 | 1.612 | MHz | ss_hot | extracted core | met |
+| Phase margin into 10 pF | at least 55 | 69.96 | deg | ff_hot | extracted core | met |
+| Settling to 0.1% of a 0.5 V step, gain -1, typical corner | at most 4 | 1.143 | us | tt | extracted core | met |
+| Settling to 0.1% of a 0.5 V step, gain -1 | at most 4 | 1.392 | us | ss_hot | extracted core | met |
+| Open-loop gain, outputs 0.15 V to VDD - 0.15 V, 100 kohm to mid-rail | at least 70 | 88.63 | dB | ss_hot | extracted core | met |
+| Wake-up from EN to 0.1% settling | at most 10 | 2.344 | us | ff_cold | extracted core | met |
+| Power-down supply current, EN low, reference stopped | at most 300 | 0.4922 | nA | ff_hot | extracted core | met |
+| Quiescent supply current | at most 40 | 27.71 | uA | tt | extracted core | met |
+| Model against transistors, 0.1% settling time of the 0.5 V step | at most 15 | 29.77 | % | ff_cold | model fitted from the extracted core | missed |
+| Settling to 0.1% of a 0.5 V step, every mismatch sample | at most 4 | 1.234 | us | tt sample 10 | extracted core | met |
+| Phase margin into 10 pF, every mismatch sample | at least 55 | 68.17 | deg | tt sample 9 | extracted core | met |
+| Quiescent supply current, every mismatch sample | at most 40 | 28.58 | uA | tt sample 10 | extracted core | met |
+| Input offset sigma, untrimmed | at most 3 | 2.218 | mV | tt, sigma of 30 samples | extracted core | met (stretch) |
+| Input-referred noise at 10 kHz | at most 80 | 130.2 | nV/rtHz | tt | extracted core | missed (stretch) |
+| Model: settling error at the end of a 5 us window over a frame, 10-bit LSB | none | 2.241e-09 | LSB | ss_hot | model fitted from the extracted core | no limit (stretch) |
+| Model: output noise integrated over the ADC band | none | 84.93 | uVrms | ss_hot | model fitted from the extracted core | no limit (stretch) |
 
 Worst figure of each row over its corners and samples, from `signoff run signoff/caebuf.toml`.
-
-These figures predate the resizing of the current-source units, the bottom mirror and the level shift for the offset row. Offset and noise (section Carried into the product) gives the rows of the resized extracted core from `signoff sim`: the offset row is met at 2.22 mV and the noise row reads 130.3 nV/rtHz. `make results` rewrites this table after the next `signoff run`.
 <!-- end of results -->
 
 ## Use

@@ -82,43 +82,43 @@ The wake-up time runs from the rising edge of EN until OUT stays within 0.1% of 
 The source column says which netlist each figure comes from. The extracted core is the macro with caebuf_bias, caebuf_rfc, caebuf_classab and caebuf_output simulated from the netlists that Magic extracts from their layout (capacitance only), the wires between them as estimated loads, and caebuf_pd from its schematic. Model rows come from the Python model with its parameters fitted from block benches of the extracted core at the same corner. The specification names the schematic for the quiescent current, the offset and the noise. These rows are given on the extracted core like the others, and the open items below quote the schematic figures of the offset and the noise beside the extracted ones.
 
 <!-- characteristics: written by tools/datasheet.py -->
-Worst figure of each row of the specification over its corners and samples, from `signoff run signoff/caebuf.toml` of 2026-12-25 12:54 UTC, on the extracted core (caebuf_bias, caebuf_classab, caebuf_output, caebuf_rfc extracted by Magic, caebuf_pd from its schematic).
+Worst figure of each row of the specification over its corners and samples, from `signoff run signoff/caebuf.toml` of 2026-12-25 13:21 UTC, on the extracted core (caebuf_bias, caebuf_classab, caebuf_output, caebuf_rfc extracted by Magic, caebuf_pd from its schematic).
 
 | Row | Limit | Worst | Unit | Where | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| Unity-gain bandwidth into 10 pF | at least 1 | 1.594 | MHz | ss_hot | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 12:54 UTC | met |
-| Phase margin into 10 pF | at least 55 | 72.06 | deg | ff_hot | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 12:54 UTC | met |
-| Settling to 0.1% of a 0.5 V step, gain -1, typical corner | at most 4 | 1.140 | us | tt | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 12:54 UTC | met |
-| Settling to 0.1% of a 0.5 V step, gain -1 | at most 4 | 1.386 | us | ss_hot | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 12:54 UTC | met |
-| Open-loop gain, outputs 0.15 V to VDD - 0.15 V, 100 kohm to mid-rail | at least 70 | 87.43 | dB | ss_hot | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 12:54 UTC | met |
-| Wake-up from EN to 0.1% settling | at most 10 | 1.420 | us | ff_cold | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 12:54 UTC | met |
-| Power-down supply current, EN low, reference stopped | at most 300 | 0.3388 | nA | ff_hot | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 12:54 UTC | met |
-| Quiescent supply current | at most 40 | 29.01 | uA | tt | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 12:54 UTC | met |
-| Model against transistors, 0.1% settling time of the 0.5 V step | at most 15 | 43.14 | % | ff_hot | model fitted from the extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 12:54 UTC | missed |
-| Settling to 0.1% of a 0.5 V step, every mismatch sample | at most 4 | 1.266 | us | tt sample 8 | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 12:54 UTC | met |
-| Phase margin into 10 pF, every mismatch sample | at least 55 | 73.26 | deg | tt sample 2 | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 12:54 UTC | met |
-| Quiescent supply current, every mismatch sample | at most 40 | 32.88 | uA | tt sample 3 | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 12:54 UTC | met |
-| Input offset sigma, untrimmed | at most 3 | 3.946 | mV | tt, sigma of 30 samples | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 12:54 UTC | missed (stretch) |
-| Input-referred noise at 10 kHz | at most 80 | 183.4 | nV/rtHz | tt | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 12:54 UTC | missed (stretch) |
-| Model: settling error at the end of a 5 us window over a frame, 10-bit LSB | none | 3.005e-09 | LSB | ss_hot | model fitted from the extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 12:54 UTC | no limit (stretch) |
-| Model: output noise integrated over the ADC band | none | 114.3 | uVrms | ss_hot | model fitted from the extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 12:54 UTC | no limit (stretch) |
+| Unity-gain bandwidth into 10 pF | at least 1 | 1.612 | MHz | ss_hot | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 13:21 UTC | met |
+| Phase margin into 10 pF | at least 55 | 69.96 | deg | ff_hot | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 13:21 UTC | met |
+| Settling to 0.1% of a 0.5 V step, gain -1, typical corner | at most 4 | 1.143 | us | tt | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 13:21 UTC | met |
+| Settling to 0.1% of a 0.5 V step, gain -1 | at most 4 | 1.392 | us | ss_hot | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 13:21 UTC | met |
+| Open-loop gain, outputs 0.15 V to VDD - 0.15 V, 100 kohm to mid-rail | at least 70 | 88.63 | dB | ss_hot | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 13:21 UTC | met |
+| Wake-up from EN to 0.1% settling | at most 10 | 2.344 | us | ff_cold | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 13:21 UTC | met |
+| Power-down supply current, EN low, reference stopped | at most 300 | 0.4922 | nA | ff_hot | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 13:21 UTC | met |
+| Quiescent supply current | at most 40 | 27.71 | uA | tt | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 13:21 UTC | met |
+| Model against transistors, 0.1% settling time of the 0.5 V step | at most 15 | 29.77 | % | ff_cold | model fitted from the extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 13:21 UTC | missed |
+| Settling to 0.1% of a 0.5 V step, every mismatch sample | at most 4 | 1.234 | us | tt sample 10 | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 13:21 UTC | met |
+| Phase margin into 10 pF, every mismatch sample | at least 55 | 68.17 | deg | tt sample 9 | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 13:21 UTC | met |
+| Quiescent supply current, every mismatch sample | at most 40 | 28.58 | uA | tt sample 10 | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 13:21 UTC | met |
+| Input offset sigma, untrimmed | at most 3 | 2.218 | mV | tt, sigma of 30 samples | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 13:21 UTC | met (stretch) |
+| Input-referred noise at 10 kHz | at most 80 | 130.2 | nV/rtHz | tt | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 13:21 UTC | missed (stretch) |
+| Model: settling error at the end of a 5 us window over a frame, 10-bit LSB | none | 2.241e-09 | LSB | ss_hot | model fitted from the extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 13:21 UTC | no limit (stretch) |
+| Model: output noise integrated over the ADC band | none | 84.93 | uVrms | ss_hot | model fitted from the extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 13:21 UTC | no limit (stretch) |
 <!-- end of characteristics -->
 
 ### Figures at each corner
 
 <!-- corners: written by tools/datasheet.py -->
-Figures of the rows that are judged at every corner, from `signoff run signoff/caebuf.toml` of 2026-12-25 12:54 UTC, on the extracted core (caebuf_bias, caebuf_classab, caebuf_output, caebuf_rfc extracted by Magic, caebuf_pd from its schematic). The model rows come from the model fitted at each corner.
+Figures of the rows that are judged at every corner, from `signoff run signoff/caebuf.toml` of 2026-12-25 13:21 UTC, on the extracted core (caebuf_bias, caebuf_classab, caebuf_output, caebuf_rfc extracted by Magic, caebuf_pd from its schematic). The model rows come from the model fitted at each corner.
 
 | Row | Unit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| Unity-gain bandwidth into 10 pF | MHz | 1.981 | 2.013 | 1.594 | 1.980 | 2.444 |
-| Phase margin into 10 pF | deg | 79.44 | 88.34 | 78.98 | 72.06 | 79.97 |
-| Settling to 0.1% of a 0.5 V step, gain -1 | us | 1.140 | 1.319 | 1.386 | 1.001 | 0.9668 |
-| Open-loop gain, outputs 0.15 V to VDD - 0.15 V, 100 kohm to mid-rail | dB | 94.94 | 95.27 | 87.43 | 95.83 | 99.94 |
-| Wake-up from EN to 0.1% settling | us | 0.9814 | 1.076 | 1.405 | 1.246 | 1.420 |
-| Model against transistors, 0.1% settling time of the 0.5 V step | % | 4.284 | 4.800 | 1.202 | 43.14 | 23.59 |
-| Model: settling error at the end of a 5 us window over a frame, 10-bit LSB | LSB | 3.411e-12 | 1.185e-10 | 3.005e-09 | 0 | 0 |
-| Model: output noise integrated over the ADC band | uVrms | 104.8 | 96.90 | 114.3 | 113.6 | 96.43 |
+| Unity-gain bandwidth into 10 pF | MHz | 2.000 | 2.031 | 1.612 | 2.000 | 2.463 |
+| Phase margin into 10 pF | deg | 77.68 | 86.85 | 77.35 | 69.96 | 78.54 |
+| Settling to 0.1% of a 0.5 V step, gain -1 | us | 1.143 | 1.320 | 1.392 | 1.008 | 0.9654 |
+| Open-loop gain, outputs 0.15 V to VDD - 0.15 V, 100 kohm to mid-rail | dB | 97.15 | 97.96 | 88.63 | 97.80 | 102.7 |
+| Wake-up from EN to 0.1% settling | us | 2.140 | 1.922 | 1.894 | 2.103 | 2.344 |
+| Model against transistors, 0.1% settling time of the 0.5 V step | % | 5.139 | 4.700 | 1.925 | 23.82 | 29.77 |
+| Model: settling error at the end of a 5 us window over a frame, 10-bit LSB | LSB | 6.816e-13 | 6.676e-11 | 2.241e-09 | 1.372e-15 | 3.712e-17 |
+| Model: output noise integrated over the ADC band | uVrms | 76.58 | 69.37 | 84.93 | 83.89 | 68.51 |
 <!-- end of corners -->
 
 ### Open items
@@ -128,13 +128,9 @@ Every row that is not met, and every part of the macro that is not finished, sta
 <!-- pending: written by tools/datasheet.py -->
 | Item | Reason |
 |---|---|
-| `caebuf:spec:model_agreement` | the model bench is not built yet; its figure is to be the magnitude of the settling-time difference, larger of the two steps (Behavioural model, Agreement with the transistors) |
-| `offset` | stretch row, printed by signoff and gating nothing: 3.95 mV sigma over 30 samples at tt on the extracted core against 3 mV (2.48 mV on the schematic; the cause of the difference between the two netlists is not established); the nominal offset without mismatch is under 0.05 mV at every corner, so the sigma is random mismatch; up to three recorded attempts are still to be made |
-| `noise` | stretch row, printed by signoff and gating nothing: 183 nV/rtHz at 10 kHz at tt on the extracted core (183 nV/rtHz on the schematic) against 80 nV/rtHz; flicker noise of the input halves, the recycling mirrors, the bottom mirror and the level-shift current path; up to three recorded attempts are still to be made |
-| `frame_error` | stretch row of the model, not built yet |
-| `adc_noise` | stretch row of the model, not built yet |
-| `model` | the Python model, its command bench and its fit from block benches are not built yet |
-| `fault_model` | the planted circuit fault that moves a model figure comes with the model |
+| `caebuf:spec:model_agreement` | missed at ff_hot (23.8%) and ff_cold (29.8%) on the extracted core against 15%, met at tt, ss_cold and ss_hot (5.1, 4.7, 1.9%); the falling step of the transistors ends with the recovery of the summing branch, which decides its settling time to within a fraction of a millivolt; six recorded attempts (Behavioural model, Attempts); the best worst-corner figure is this one, 29.8% |
+| `noise` | stretch row, printed by signoff and gating nothing: best 130.3 nV/rtHz at 10 kHz at tt on the extracted core against 80 nV/rtHz (130.2 nV/rtHz on the schematic, 183.4 nV/rtHz before the attempts); three attempts are recorded in Offset and noise, section Attempts; out of reach because the flicker noise of the input halves alone is 102 nV/rtHz and only their gate area, which sets the INN capacitance, lowers it |
+| `fault_model` | no [[fault]] entry yet: a fault must turn a passing model_agreement row into a failing one, and the row misses ff_hot and ff_cold; the slips tried and their figures are in Behavioural model, Planted fault |
 <!-- end of pending -->
 
 ## Mismatch
@@ -146,11 +142,11 @@ Copied from [Mismatch over corners](mismatch.md), which `make mismatch` writes. 
 
 | Corner | PM nominal (deg) | PM worst (deg) | PM mean (deg) | PM sigma (deg) | Samples under 60 deg | Samples under 55 deg | Iq nominal (uA) | Iq least (uA) | Iq greatest (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 79.4 | 71.3 | 78.9 | 3.70 | 0 | 0 | 29.0 | 25.7 | 32.9 |
-| ss_cold | 88.3 | 79.7 | 87.6 | 3.69 | 0 | 0 | 29.1 | 24.9 | 34.3 |
-| ss_hot | 79.0 | 70.8 | 78.4 | 3.70 | 0 | 0 | 26.9 | 24.5 | 29.6 |
-| ff_hot | 72.1 | 64.8 | 71.5 | 3.53 | 0 | 0 | 29.4 | 26.5 | 32.5 |
-| ff_cold | 80.0 | 69.5 | 78.9 | 4.25 | 0 | 0 | 33.5 | 28.0 | 39.9 |
+| tt | 77.7 | 68.2 | 78.1 | 3.02 | 0 | 0 | 27.7 | 24.6 | 31.2 |
+| ss_cold | 86.8 | 77.6 | 86.7 | 2.47 | 0 | 0 | 28.0 | 23.8 | 33.2 |
+| ss_hot | 77.3 | 67.8 | 77.8 | 3.15 | 0 | 0 | 25.7 | 23.5 | 28.2 |
+| ff_hot | 70.0 | 60.9 | 70.4 | 3.00 | 0 | 0 | 28.0 | 25.4 | 30.8 |
+| ff_cold | 78.5 | 64.4 | 77.2 | 3.84 | 0 | 0 | 32.1 | 26.9 | 38.3 |
 <!-- end of mismatch -->
 
 ## Corner crossings
@@ -178,28 +174,28 @@ Every one of the 84 row judgements meets its limit. The figures of each bench at
 The model in caebuf/model.py describes the buffer by its open-loop gain, two poles and a zero, the two folding branches of the recycling input stage with their rising and falling slew limits and the late return of the summing mirror after a falling slew, the input offset, and an input noise density with white and flicker parts. The `model` command bench fits these parameters at each corner from block benches run through the same corner header and netlist as the transistor benches. It then drives the model with the input of the transistor step bench and compares the 0.1% settling times of both steps, which gives the agreement row. The same fitted model runs the long records, which are too long for the transistors: the settling error at the end of a 5 us window over a frame of seeded random levels, in LSB of a 10-bit ADC with 1 V full scale, and the output noise of the application integrated over the ADC band. The equations, the fit and the definitions of these figures are given in [Behavioural model](model.md).
 
 <!-- model: written by tools/datasheet.py -->
-Parameters fitted by the model bench of `signoff run signoff/caebuf.toml` of 2026-12-25 12:54 UTC at each corner, from block benches on the extracted core (caebuf_bias, caebuf_classab, caebuf_output, caebuf_rfc extracted by Magic, caebuf_pd from its schematic), and the figures of the model run with them.
+Parameters fitted by the model bench of `signoff run signoff/caebuf.toml` of 2026-12-25 13:21 UTC at each corner, from block benches on the extracted core (caebuf_bias, caebuf_classab, caebuf_output, caebuf_rfc extracted by Magic, caebuf_pd from its schematic), and the figures of the model run with them.
 
 | Parameter | Unit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| Open-loop gain A0 | dB | 102.0 | 101.0 | 94.56 | 102.0 | 105.9 |
-| Gain-bandwidth product | MHz | 1.922 | 1.868 | 1.558 | 1.979 | 2.353 |
-| Second pole p2 | MHz | 119.7 | 119.7 | 38.13 | 9.942 | 150.7 |
-| Zero, as fitted | MHz | -12.06 | -223.2 | -11.02 | -18.20 | -15.35 |
-| Slew rate SR+ | V/us | 1.294 | 1.039 | 1.202 | 1.519 | 1.347 |
-| Slew rate SR- | V/us | 1.410 | 1.127 | 1.345 | 1.707 | 1.348 |
-| Recycling mirror time constant | ns | 25.20 | 27.99 | 18.12 | 22.54 | 26.50 |
-| Input offset | mV | -0.02263 | -0.04718 | -0.03111 | -0.01176 | -0.02272 |
-| White input noise density | nV/rtHz | 49.77 | 40.26 | 59.68 | 59.01 | 39.82 |
-| Flicker noise corner | kHz | 187.0 | 264.1 | 144.6 | 148.5 | 270.9 |
-| Flicker noise slope |  | 0.8613 | 0.8602 | 0.8621 | 0.8621 | 0.8603 |
-| 0.1% settling of the rising step, model | us | 1.112 | 1.265 | 1.369 | 0.9762 | 0.9320 |
-| 0.1% settling of the falling step, model | us | 1.015 | 1.166 | 1.321 | 0.8648 | 0.6833 |
-| 0.1% settling of the rising step, transistors | us | 1.140 | 1.319 | 1.386 | 1.001 | 0.9668 |
-| 0.1% settling of the falling step, transistors | us | 0.9736 | 1.112 | 1.312 | 0.6042 | 0.8943 |
-| Settling-time error of the model | % | 4.284 | 4.800 | 1.202 | 43.14 | 23.59 |
-| Worst frame settling error, 10-bit LSB | LSB | 3.411e-12 | 1.185e-10 | 3.005e-09 | 0 | 0 |
-| Output noise over the ADC band | uVrms | 104.8 | 96.90 | 114.3 | 113.6 | 96.43 |
+| Open-loop gain A0 | dB | 104.0 | 103.5 | 95.97 | 103.7 | 108.6 |
+| Gain-bandwidth product | MHz | 1.913 | 1.864 | 1.551 | 1.967 | 2.341 |
+| Second pole p2 (bound: not placed by the data, at the top of its range) | MHz | 119.7 (bound) | 134.3 (bound) | 106.7 (bound) | 11.91 | 150.7 (bound) |
+| Zero, as fitted | MHz | -10.24 | -45.32 | -7.929 | -11.46 | -13.33 |
+| Slew rate SR+ | V/us | 1.306 | 1.046 | 1.220 | 1.542 | 1.339 |
+| Slew rate SR- | V/us | 1.359 | 1.082 | 1.284 | 1.639 | 1.324 |
+| Summing mirror time constant | ns | 25.45 | 28.47 | 18.51 | 22.63 | 26.98 |
+| V(INP) - V(INN) with OUT held at 0.9 V | mV | -0.01190 | -0.02558 | -0.01552 | -0.006209 | -0.01397 |
+| White input noise density | nV/rtHz | 45.36 | 36.10 | 54.87 | 54.31 | 35.69 |
+| Flicker noise corner | kHz | 94.62 | 134.0 | 73.42 | 74.51 | 136.0 |
+| Flicker noise slope |  | 0.8741 | 0.8722 | 0.8753 | 0.8755 | 0.8724 |
+| 0.1% settling of the rising step, model | us | 1.108 | 1.258 | 1.366 | 0.9734 | 0.9267 |
+| 0.1% settling of the falling step, model | us | 0.9844 | 1.133 | 1.300 | 0.8197 | 0.6479 |
+| 0.1% settling of the rising step, transistors | us | 1.143 | 1.320 | 1.392 | 1.008 | 0.9654 |
+| 0.1% settling of the falling step, transistors | us | 0.9363 | 1.092 | 1.307 | 0.6620 | 0.9225 |
+| Settling-time error of the model | % | 5.139 | 4.700 | 1.925 | 23.82 | 29.77 |
+| Worst frame settling error, 10-bit LSB | LSB | 6.816e-13 | 6.676e-11 | 2.241e-09 | 1.372e-15 | 3.712e-17 |
+| Output noise over the ADC band | uVrms | 76.58 | 69.37 | 84.93 | 83.89 | 68.51 |
 <!-- end of model -->
 
 ## Drawn blocks
@@ -207,17 +203,17 @@ Parameters fitted by the model bench of `signoff run signoff/caebuf.toml` of 202
 The four core blocks are drawn in Magic Tcl from the kit's device generators, and each is checked by DRC and LVS and simulated alone by a bench of its own. In caebuf_rfc the input halves and the recycling mirrors form common-centroid arrays with dummies and guard rings.
 
 <!-- blocks: written by tools/datasheet.py -->
-Rows of each drawn block simulated alone, loaded by its next stage, on the netlist that Magic extracts from its layout, from `signoff run signoff/caebuf_core.toml` of 2026-12-25 12:54 UTC. The limits are the project's own (Hand calculations, Design values of the block benches).
+Rows of each drawn block simulated alone, loaded by its next stage, on the netlist that Magic extracts from its layout, from `signoff run signoff/caebuf_core.toml` of 2026-12-25 13:22 UTC. The limits are the project's own (Hand calculations, Design values of the block benches).
 
 | Block | Row | Limit | Unit | tt | ss_cold | ff_hot | ff_cold_lowvdd | Status |
 |---|---|---|---|---|---|---|---|---|
-| caebuf_bias | cascoded nmos unit current | 0.9 to 1.1 | uA | 1.001 | 1.000 | 1.001 | 1.001 | met |
-| caebuf_bias | cascoded pmos unit current | 0.9 to 1.1 | uA | 1.000 | 0.9986 | 1.001 | 0.9989 | met |
-| caebuf_rfc | transconductance into the summing node | at least 40 | uS | 78.50 | 84.42 | 72.19 | 84.61 | met |
-| caebuf_rfc | slew current into the summing node | at least 6 | uA | 9.055 | 8.198 | 9.500 | 8.244 | met |
-| caebuf_classab | VABP above its nmos sink | at least 0.1 | V | 0.4580 | 0.2339 | 0.6537 | 0.1409 | met |
-| caebuf_classab | output idle current set by the translinear loops | 8 to 22 | uA | 12.46 | 10.72 | 13.71 | 10.55 | met |
-| caebuf_classab | VDD - V(T) above the fold source and its cascode | at least 0.2 | V | 0.3351 | 0.2503 | 0.4280 | 0.3555 | met |
+| caebuf_bias | cascoded nmos unit current | 0.9 to 1.1 | uA | 1.001 | 1.012 | 0.9932 | 0.9895 | met |
+| caebuf_bias | cascoded pmos unit current | 0.9 to 1.1 | uA | 1.000 | 1.001 | 0.9996 | 0.9966 | met |
+| caebuf_rfc | transconductance into the summing node | at least 40 | uS | 78.08 | 84.03 | 71.78 | 84.11 | met |
+| caebuf_rfc | slew current into the summing node | at least 6 | uA | 9.008 | 8.163 | 9.447 | 8.195 | met |
+| caebuf_classab | VABP above its nmos sink | at least 0.1 | V | 0.4594 | 0.2344 | 0.6556 | 0.1404 | met |
+| caebuf_classab | output idle current set by the translinear loops | 8 to 22 | uA | 12.22 | 10.66 | 13.35 | 10.55 | met |
+| caebuf_classab | VDD - V(T) above the fold source and its cascode | at least 0.2 | V | 0.3340 | 0.2501 | 0.4262 | 0.3555 | met |
 | caebuf_output | Miller capacitance from T | 2.5 to 3.8 | pF | 3.176 | 3.549 | 2.824 | 3.549 | met |
 | caebuf_output | nulling resistance from T | 8 to 15 | kohm | 11.82 | 12.87 | 10.57 | 13.29 | met |
 <!-- end of blocks -->
@@ -227,15 +223,15 @@ Rows of each drawn block simulated alone, loaded by its next stage, on the netli
 caebuf_pd is not drawn, so it has no area, and the total covers the drawn cells only, without the wiring between them.
 
 <!-- area: written by tools/datasheet.py -->
-Area of each drawn cell as the lvs check measures it, with the DRC and LVS results, from `signoff run signoff/caebuf_core.toml` of 2026-12-25 12:54 UTC.
+Area of each drawn cell as the lvs check measures it, with the DRC and LVS results, from `signoff run signoff/caebuf_core.toml` of 2026-12-25 13:22 UTC.
 
 | Cell | Area (um^2) | DRC | LVS |
 |---|---|---|---|
-| caebuf_bias | 949 | pass | pass |
+| caebuf_bias | 1527 | pass | pass |
 | caebuf_rfc | 1450 | pass | pass |
-| caebuf_classab | 996 | pass | pass |
+| caebuf_classab | 1278 | pass | pass |
 | caebuf_output | 4961 | pass | pass |
-| Total of the drawn cells | 8356 |  |  |
+| Total of the drawn cells | 9216 |  |  |
 <!-- end of area -->
 
 ![The four drawn cells, from the built GDS](layout.png)

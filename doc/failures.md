@@ -103,6 +103,7 @@ Seen in the same runs with attempt 2 and the level shift at 1 uA (schematic): 13
 ## Unit copies of another finger width
 
 Seen in `signoff sim signoff/caebuf.toml ac step aol iq wake sleep noise --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0 -j 3` on the extracted core, after the first drawing of attempt 3: 33.9 uA of supply current at tt and 41.9 uA at ff_cold, against 27.7 and 31.9 uA on the schematic, and a unity-gain frequency 10% high. LVS matched, since it compares merged widths. The bias references XMR1, XMR2, XMR6 and XMR3 were drawn in fingers of W 5 and W 10, while the schematic and the other copies (the tail, XMLK, XMG1, XMAP, XMLS, XMH, XMAN) had fingers of W 10 and W 20. The kit's threshold depends on the finger width, so every mirror ratio to the references moved. Every copy of a unit now uses fingers of W 5 (nfet) or W 10 (pfet) in both the schematic and the layout, and the extracted core reads 27.7 uA at tt and 32.1 uA at ff_cold.
+
 ## Model settling time of the falling step at the fast corners
 
 Seen in the first runs of the model bench, `signoff sim signoff/caebuf.toml model --corner tt,ss_cold,ss_hot,ff_hot,ff_cold` on the extracted core: a two-pole model with tanh slew limits settled the rising step within 5% of the transistors at every corner, and the falling step 7.8 to 73% too slowly. In a falling slew the summing branch runs dry, nodes A and B fall to 0.3 V, and their recovery near the end of the step stops the output abruptly. The model was given the recycling folded cascode's two branches and a summing mirror that returns late, fitted against a 1 V step, which brings tt, ss_cold and ss_hot within 4.8%. At ff_hot and ff_cold the falling step still misses (43.1% and 23.6%), because the transistors' settling time there turns on a bump of less than 0.5 mV after the recovery, and a variant of the model with the recycling mirror's node P1 lagging as well gives falling settling times anywhere between 0.71 and 1.49 us at ff_hot for time constants between 10 and 100 ns. Six attempts are recorded in the Behavioural model page (Attempts), and the row stays in signoff/pending.
