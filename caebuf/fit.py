@@ -5,7 +5,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from caebuf.measure import crossings
-from caebuf.model import Circuit, replay
+from caebuf.model import Circuit, replay, source_points
 
 
 class FitError(ValueError):
@@ -92,31 +92,47 @@ def fit_open_loop(frequency, gain, span=OPEN_LOOP_SPAN):
     return OpenLoop(math.exp(q[0]), math.exp(q[1]), math.exp(q[2]), zero_of(q), bounded)
 
 
-def slew_rates(time, output):
-    """SR+ and SR- (V/s) from the middle half of each large output step: half the step
-    over the time between its 25% and 75% crossings."""
+def segments(raw):
+    """(start, end) of each step of a record, from the corners of its recorded source."""
+    # a step starts where the source leaves a flat stretch
+    points = source_points(raw)
+    flat = [abs(following - level) < 1e-9 for (_, level), (_, following) in zip(points, points[1:])]
+    edges = [points[index][0] for index in range(len(flat))
+             if not flat[index] and (index == 0 or flat[index - 1])]
+    if not edges:
+        raise FitError(f"{raw.path}: the source makes no step")
+    return list(zip(edges, edges[1:] + [float(raw.time[-1])]))
+
+
+def slew_rates(time, output, steps):
+    """SR+ and SR- (V/s), the slowest of each direction: half of each output step over the
+    time between its own 25% and 75% crossings. Steps under 0.2 V are left out."""
     time = np.asarray(time, dtype=float)
     output = np.asarray(output, dtype=float)
-    low, high = float(output.min()), float(output.max())
-    swing = high - low
-    if not swing > 0.2:
-        raise FitError(f"the output swings {swing:.3g} V, too little for a slew measurement")
-
-    quarter = crossings(time, output, low + 0.25 * swing)
-    three_quarters = crossings(time, output, low + 0.75 * swing)
     rates = {True: [], False: []}
-    for rising, first, second in ((True, quarter, three_quarters), (False, three_quarters, quarter)):
-        for t_first, up in first:
-            ends = [t for t, direction in second if direction == up == rising and t > t_first]
-            if ends:
-                rates[rising].append(0.5 * swing / (ends[0] - t_first))
+    for start, end in steps:
+        before = float(np.interp(start, time, output))
+        after = float(np.interp(end - 20e-9, time, output))
+        step = after - before
+        if abs(step) < 0.2:
+            continue
+        inside = (time >= start) & (time <= end)
+        times = []
+        for share in (0.25, 0.75):
+            found = [t for t, _ in crossings(time[inside], output[inside], before + share * step)]
+            if not found:
+                raise FitError(f"the step at {start:.3g} s never crosses {share:.0%} of its way")
+            times.append(found[0])
+        if times[1] <= times[0]:
+            raise FitError(f"the step at {start:.3g} s crosses 75% of its way before 25%")
+        rates[step > 0].append(0.5 * abs(step) / (times[1] - times[0]))
     if not rates[True] or not rates[False]:
-        raise FitError("the output does not make both a rising and a falling step")
+        raise FitError("the output does not make both a rising and a falling step of 0.2 V or more")
     return min(rates[True]), min(rates[False])
 
 
 def fit_large_signal(buffer, application, transistors, settle_band=1e-3):
-    """SR+, SR- and the summing mirror's time constant, from the transistors' large step.
+    """SR+, SR- and the summing mirror's time constant, from the transistors' large steps.
 
     The model replays the recorded source, and the misfit of OUT is taken on an asinh
     scale about each segment's final level, so that the slewing volts and the last
@@ -124,18 +140,15 @@ def fit_large_signal(buffer, application, transistors, settle_band=1e-3):
     """
     time = transistors.time
     output = transistors["v(out)"]
-    source = transistors["v(vsrc)"]
-    edges = [t for t, _ in crossings(time, source, (source.min() + source.max()) / 2)]
-    if len(edges) < 2:
-        raise FitError("the large step needs a rising and a falling edge")
+    steps = segments(transistors)
 
     grid = np.arange(0.0, time[-1], 2e-9)
     measured = np.interp(grid, time, output)
     final = np.zeros_like(grid)
     judged = np.zeros_like(grid, dtype=bool)
-    for t_edge, t_end in zip(edges, edges[1:] + [time[-1]]):
-        inside = (grid >= t_edge) & (grid < t_end)
-        final[inside] = float(np.interp(t_end - 20e-9, time, output))
+    for start, end in steps:
+        inside = (grid >= start) & (grid < end)
+        final[inside] = float(np.interp(end - 20e-9, time, output))
         judged |= inside
     target = np.arcsinh((measured - final) / settle_band)[judged]
 
@@ -147,7 +160,7 @@ def fit_large_signal(buffer, application, transistors, settle_band=1e-3):
         return shaped[judged] - target
 
     # three starts for the mirror, because the misfit has local minima in its time constant
-    rise, fall = slew_rates(time, output)
+    rise, fall = slew_rates(time, output, steps)
     bounds = ([math.log(rise / 3), math.log(fall / 3), math.log(1e-10)],
               [math.log(rise * 3), math.log(fall * 3), math.log(1e-6)])
     best = None

@@ -295,9 +295,9 @@ The model, its fits and its bench (caebuf/model.py, caebuf/fit.py, caebuf/model_
      - The large-signal fit fails above an rms misfit of 1.0 (asinh scale of 1 mV) or with a parameter on a bound. The genuine records of the five corners leave 0.18 to 0.65.
      - tests/test_model.py, test_large_signal_fit_fails_on_a_record_it_cannot_follow and test_large_signal_fit_recovers_a_known_model
    * - M5
-     - The agreement at tt rests on fitting SR+, SR- and tm against the whole 1 V record, settling included; with SR+ and SR- from the 25-75% slopes and an instant mirror, tt gives 24.9%.
+     - The agreement at tt rested on fitting SR+, SR- and tm against the whole 1 V record, settling included; with SR+ and SR- from the 25-75% slopes and an instant mirror, tt gives 24.9%.
      - serious
-     - Kept, and stated in Behavioural model, Agreement with the transistors. The fit uses the 1 V step only, and the judged 0.5 V step is not part of it; the specification asks for slew limits from block benches, and the mirror's time constant is a parameter of the same large-step bench.
+     - Kept, and stated in Behavioural model, Agreement with the transistors. The fit now uses four 0.5 V steps over the two halves of the ADC range (OUT between 0.4, 0.9 and 1.4 V), and the judged step from 0.65 V to 1.15 V is not part of it; the mirror's time constant is a parameter of the same large-step bench.
      - row model_agreement
    * - M6
      - The results quoted in Behavioural model and signoff/pending came from the circuit before the offset attempts.

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from caebuf.fit import FitError, fit_large_signal, fit_noise, fit_open_loop, slew_rates, two_pole
+from caebuf.fit import FitError, fit_large_signal, fit_noise, fit_open_loop, segments, slew_rates, two_pole
 from caebuf.measure import step_figures
 from caebuf.model import (Application, Buffer, Circuit, ModelError, frame_error_lsb, frame_levels,
                           output_noise_uvrms, replay, settling_error_pct)
@@ -77,15 +77,15 @@ def test_slew_rates_from_a_trapezoid():
     time = np.linspace(0, 8e-6, 8001)
     # falls at 2 V/us from 1 us, rises at 1 V/us from 4 us, 1 V each way
     output = np.interp(time, [0, 1e-6, 1.5e-6, 4e-6, 5e-6, 8e-6], [1.4, 1.4, 0.4, 0.4, 1.4, 1.4])
-    rise, fall = slew_rates(time, output)
+    rise, fall = slew_rates(time, output, [(1e-6, 4e-6), (4e-6, 8e-6)])
     assert rise == pytest.approx(1e6, rel=1e-3)
     assert fall == pytest.approx(2e6, rel=1e-3)
 
 
-def test_slew_rates_need_both_edges():
+def test_slew_rates_skip_small_steps_and_need_both_edges():
     time = np.linspace(0, 8e-6, 8001)
     with pytest.raises(FitError, match="both"):
-        slew_rates(time, np.interp(time, [0, 1e-6, 1.5e-6, 8e-6], [1.4, 1.4, 0.4, 0.4]))
+        slew_rates(time, np.interp(time, [0, 1e-6, 1.5e-6, 8e-6], [1.4, 1.4, 0.4, 0.4]), [(1e-6, 8e-6)])
 
 
 def test_noise_fit():
@@ -216,7 +216,7 @@ def test_slew_rates_take_the_slowest_edge_of_each_direction(first, second):
     corners = [0, 1e-6, 1e-6 + 1 / first, 3e-6, 3e-6 + 1 / 3e6, 5e-6, 5e-6 + 1 / second, 8e-6]
     levels = [0.4, 0.4, 1.4, 1.4, 0.4, 0.4, 1.4, 1.4]
     time = np.linspace(0, 8e-6, 16001)
-    rise, fall = slew_rates(time, np.interp(time, corners, levels))
+    rise, fall = slew_rates(time, np.interp(time, corners, levels), [(1e-6, 3e-6), (3e-6, 5e-6), (5e-6, 8e-6)])
     assert rise == pytest.approx(1e6, rel=2e-3)
     assert fall == pytest.approx(3e6, rel=2e-3)
 
@@ -259,3 +259,14 @@ def test_frame_record_takes_any_window(window):
     # 1.25 and 1.5 us once left a segment of 1e-22 s from summed chunks
     found = frame_error_lsb(Circuit(buffer(), Application(27)), [0.9, 1.2, 0.6], window=window)
     assert math.isfinite(found) and found >= 0
+
+
+def test_steps_of_a_record_come_from_its_source():
+    record = step_record([(0, 1.4), (1e-6, 1.4), (1.01e-6, 0.9), (4e-6, 0.9), (4.01e-6, 0.4), (7e-6, 0.4)],
+                         stop=7e-6)
+    # the record's samples fall 1.2 ns apart, so a step starts within one of them
+    found = segments(record)
+    assert len(found) == 2
+    for (start, end), expected in zip(found, [(1e-6, 4e-6), (4e-6, 7e-6)]):
+        assert start == pytest.approx(expected[0], abs=1.2e-9)
+        assert end == pytest.approx(expected[1], abs=1.2e-9)
