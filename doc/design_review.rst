@@ -297,7 +297,7 @@ The model, its fits and its bench (caebuf/model.py, caebuf/fit.py, caebuf/model_
    * - M5
      - The agreement at tt rested on fitting SR+, SR- and tm against the whole 1 V record, settling included; with SR+ and SR- from the 25-75% slopes and an instant mirror, tt gives 24.9%.
      - serious
-     - Kept, and stated in Behavioural model, Agreement with the transistors. The fit now uses four 0.5 V steps over the two halves of the ADC range (OUT between 0.4, 0.9 and 1.4 V), and the judged step from 0.65 V to 1.15 V is not part of it; the mirror's time constant is a parameter of the same large-step bench.
+     - Kept, and stated in Behavioural model, Agreement with the transistors: the fit takes the 1 V step, of another height than the judged one, and the row misses ff_hot and ff_cold with it. A fit against 0.5 V steps was tried and not kept (N1 below).
      - row model_agreement
    * - M6
      - The results quoted in Behavioural model and signoff/pending came from the circuit before the offset attempts.
@@ -319,3 +319,34 @@ The model, its fits and its bench (caebuf/model.py, caebuf/fit.py, caebuf/model_
      - minor
      - The distance from rest is carried apart from the rest level through the linear part of each window, so the figure is the decayed error itself.
      - Behavioural model, Long records
+
+Review of the fixes to the behavioural model
+--------------------------------------------
+
+The fixes above, the large-step bench of four 0.5 V steps that was then in place, and the planted fault on T were read by a second reviewer who had no part in them, against the same paragraphs of the specification. The review worked on the records of the last sign-off run, refitted the model in scratch scripts, and ran 15 transistor steps of other heights at the five corners, one ngspice process at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - N1
+     - The large-step bench of four 0.5 V steps is the judged application at the judged height, 0.25 V away from the judged levels. Fitting SR+, SR- and tm against the judged record itself gave the same parameters within 1.1% and the same agreement within 0.4 percentage points at the five corners, and the bench had been chosen after the 1 V bench missed ff_hot and ff_cold. The row no longer tested the model.
+     - serious
+     - The 1 V bench is restored. The row misses ff_hot (23.8%) and ff_cold (29.8%) and stands in signoff/pending with its seven attempts.
+     - row model_agreement; Behavioural model, Attempts
+   * - N2
+     - The model fitted on 0.5 V steps, against transistor steps of other heights at the judged levels, missed by 40.4% at 0.25 V (ff_cold, falling 0.496 against 0.833 us) and 22.8% at 1 V (ff_hot), while about 44% of the frame record's steps are 0.25 V or less.
+     - serious
+     - The 0.5 V fit is not kept (N1). The frame record's figure is set mainly by the model's linear tail over the last 3 us of each window, whose time constant the open-loop fit sets; the height-dependent recovery moves only the level at which that tail starts. Behavioural model, Long records says that the model's settling at other step heights is not verified.
+     - Behavioural model, Long records and Attempts
+   * - N3
+     - With the planted slip (8 pF on T) the transistors keep a tail of about 0.24 us at tt that the model, at 0.09 us, does not hold; the patch's comment and the model page named the moved second pole instead.
+     - minor
+     - Both texts now name the slow tail. The row still misses at every corner with the slip (30.1 to 37.2%), but signoff counts no catch while the row misses without it.
+     - tests/faults/wire_load_on_t_in_picofarads.patch; signoff/pending
+

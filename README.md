@@ -49,13 +49,13 @@ All figures below are from the extracted core, and those of the model rows from 
 | Wake-up from EN to 0.1% settling | at most 10 | 2.344 | us | ff_cold | extracted core | met |
 | Power-down supply current, EN low, reference stopped | at most 300 | 0.4922 | nA | ff_hot | extracted core | met |
 | Quiescent supply current | at most 40 | 27.71 | uA | tt | extracted core | met |
-| Model against transistors, 0.1% settling time of the 0.5 V step | at most 15 | 9.27 | % | tt | model fitted from the extracted core | met |
+| Model against transistors, 0.1% settling time of the 0.5 V step | at most 15 | 29.76 | % | ff_cold | model fitted from the extracted core | missed |
 | Settling to 0.1% of a 0.5 V step, every mismatch sample | at most 4 | 1.234 | us | tt sample 10 | extracted core | met |
 | Phase margin into 10 pF, every mismatch sample | at least 55 | 68.17 | deg | tt sample 9 | extracted core | met |
 | Quiescent supply current, every mismatch sample | at most 40 | 28.58 | uA | tt sample 10 | extracted core | met |
 | Input offset sigma, untrimmed | at most 3 | 2.218 | mV | tt, sigma of 30 samples | extracted core | met (stretch) |
 | Input-referred noise at 10 kHz | at most 80 | 130.2 | nV/rtHz | tt | extracted core | missed (stretch) |
-| Model: settling error at the end of a 5 us window over a frame, 10-bit LSB | none | 1.566e-09 | LSB | ss_hot | model fitted from the extracted core | no limit (stretch) |
+| Model: settling error at the end of a 5 us window over a frame, 10-bit LSB | none | 2.259e-09 | LSB | ss_hot | model fitted from the extracted core | no limit (stretch) |
 | Model: output noise integrated over the ADC band | none | 84.93 | uVrms | ss_hot | model fitted from the extracted core | no limit (stretch) |
 
 Worst figure of each row over its corners and samples, from `signoff run signoff/caebuf.toml`.

@@ -34,7 +34,7 @@ x1 and OUT are measured from 0 V, so at rest ve = OUT/A0, and Vos is the offset 
 | A0, p1, p2, z | benches/model/openloop.sp: OUT held at 0.9 V by a slow servo, loaded by 10 pF and both application resistors, AC from 1 Hz to 1 GHz | complex least squares on log A up to 1.5 times the unity-gain frequency, p2 kept between the unity-gain frequency and 40 times the fit's last frequency; fails above an rms misfit of 0.1 (about 0.9 dB and 6 deg). When p2 ends on a bound the data do not place it, the bench prints p2_bound = 1, and the fitted zero then stands for the phase that the poles above the fit's range add |
 | Vos | the same deck's operating point, V(INP) - V(INN) with OUT at 0.9 V | as above |
 | R1 = R2 | the same deck, both resistors in series across 1 V | read directly |
-| SR+, SR-, tm | benches/model/slew.sp: the application with four 0.5 V steps at OUT, up from 0.4 V to 0.9 V and from 0.9 V to 1.4 V, then down again, so that the ends and the middle of the ADC range are covered and the judged step from 0.65 V to 1.15 V is not among them | SR+ and SR- start from the slowest step of each direction, half the step over its own 25-75% time; the three are then fitted by least squares of the model's OUT against the record on an asinh scale about each step's final level (1 mV), from three starts of tm. The fit fails above an rms misfit of 1.0 on that scale, or when a parameter ends on a bound |
+| SR+, SR-, tm | benches/model/slew.sp: the application with a 1 V step each way (OUT between 0.4 V and 1.4 V) | SR+ and SR- start from half of each step over its own 25-75% time; the three are then fitted by least squares of the model's OUT against the record on an asinh scale about each step's final level (1 mV), from three starts of tm. The fit fails above an rms misfit of 1.0 on that scale, or when a parameter ends on a bound |
 | ew, fc, a | benches/noise.sp: the unity-gain follower's input-referred density from 1 Hz to 10 MHz | least squares on log en up to 300 kHz; fails above an rms misfit of 0.1 |
 
 The bench exits with a message and a non-zero status when a deck fails or prints no figure, when a raw file is missing or garbled, and when a fit fails.
@@ -47,11 +47,11 @@ The figure settle_error_pct compares the model's 0.1% settling time of the 0.5 V
 
 A model that settles too fast is as wrong as one that settles too slowly. A signed ratio would let a two-pole model that omits the recovery of the folding branches pass the 15% limit with any error. Both settling times are measured by caebuf/measure.py on the same 12 us record of benches/step.sp, the model's replayed from the transistor run's own source.
 
-The agreement rests on the fit of SR+, SR- and tm against the whole record of the large steps, their settling included. The judged step, from 0.65 V to 1.15 V and back, is not part of that fit. The steps of the fit are 0.5 V high, like the judged one, because the depth to which the summing branch runs dry, and so the way its recovery ends the falling step, depends on the height of the step (Why the falling step is hard to predict). Fitted against a single 1 V step, the same model missed the row at ff_hot and ff_cold (attempt 4 below). With SR+ and SR- taken from the 25-75% slopes alone and an instant mirror, it missed at tt by a wide margin (24.9%, from the records of one `signoff sim signoff/caebuf.toml model --corner tt` run, Design review, review of the behavioural model, M5).
+The large-signal parameters are fitted against the whole record of the 1 V step, its settling included, so the row tests whether a model fitted at one step height predicts the 0.5 V step. With SR+ and SR- taken from the 25-75% slopes alone and an instant mirror, the model missed the row at tt by a wide margin (24.9%, from the records of one `signoff sim signoff/caebuf.toml model --corner tt` run, Design review, review of the behavioural model, M5).
 
 ## Long records
 
-frame_error_lsb is the worst settling error at the end of a 5 us window over a 1024-sample frame of levels drawn evenly over 0.4 V to 1.4 V at OUT (seed 1), in LSB of a 10-bit ADC with 1 V full scale. Each window starts with a 10 ns source edge. The error is OUT's distance from the model's own rest level for that input, so the static errors of finite gain and offset are not counted. Each window is integrated in full, in chunks of 0.25 us, until ve and the mirror are within 0.1% of their ranges of rest, and the rest of the window is solved by the equations linearised there. The distance from rest is carried apart from the rest level through that linear part, so the figure is the decayed error itself and not the rounding of two levels near 1 V. Its size follows from the slowest closed-loop time constant (about 170 ns at ss_hot), over the 3 to 3.5 us that are left of the window after the slew. The model holds no slower settling mechanism than its poles and its mirror (dielectric absorption or self-heating, for example), so the figure says nothing of those.
+frame_error_lsb is the worst settling error at the end of a 5 us window over a 1024-sample frame of levels drawn evenly over 0.4 V to 1.4 V at OUT (seed 1), in LSB of a 10-bit ADC with 1 V full scale. Each window starts with a 10 ns source edge. The error is OUT's distance from the model's own rest level for that input, so the static errors of finite gain and offset are not counted. Each window is integrated in full, in chunks of 0.25 us, until ve and the mirror are within 0.1% of their ranges of rest, and the rest of the window is solved by the equations linearised there. The distance from rest is carried apart from the rest level through that linear part, so the figure is the decayed error itself and not the rounding of two levels near 1 V. Its size follows from the slowest closed-loop time constant (about 170 ns at ss_hot), over the 3 to 3.5 us that are left of the window after the slew. The model holds no slower settling mechanism than its poles and its mirror (dielectric absorption or self-heating, for example), so the figure says nothing of those. The model's settling time at step heights other than the 1 V of its fit is not verified against the transistors. A model fitted on 0.5 V steps missed by up to 40% at 0.25 V (Design review, N2), and the frame's random steps span 0 to 1 V, so the figure describes the model's linear tail rather than a verified settling error at every height.
 
 noise_uvrms is the output noise of the application integrated from 1 Hz to 100 kHz, with en(f) through the noise gain A/(1 + beta A), the feedback resistor through beta A/(1 + beta A), the input resistor and the 1 kohm source through (1 - beta) A/(1 + beta A), and the 1 kohm reference resistor at INP like en. The resistors' thermal noise is taken at the corner's temperature and at the value that the open-loop deck reads. The res_high_po model gives no flicker noise, so none is added for the resistors.
 
@@ -61,19 +61,19 @@ The datasheet prints the fitted parameters and the figures at every corner from 
 
 | Corner | Rising step, transistors / model (us) | Falling step, transistors / model (us) | settle_error_pct |
 |---|---|---|---|
-| tt | 1.144 / 1.110 | 0.936 / 0.849 | 9.3 |
-| ss_cold | 1.320 / 1.274 | 1.092 / 1.067 | 3.5 |
-| ss_hot | 1.392 / 1.369 | 1.307 / 1.268 | 3.0 |
-| ff_hot | 1.008 / 0.970 | 0.662 / 0.715 | 8.0 |
-| ff_cold | 0.965 / 0.930 | 0.923 / 0.919 | 3.7 |
+| tt | 1.144 / 1.107 | 0.936 / 0.984 | 5.1 |
+| ss_cold | 1.320 / 1.258 | 1.092 / 1.133 | 4.7 |
+| ss_hot | 1.392 / 1.366 | 1.307 / 1.301 | 1.9 |
+| ff_hot | 1.008 / 0.973 | 0.662 / 0.820 | 23.8 |
+| ff_cold | 0.965 / 0.927 | 0.923 / 0.648 | 29.8 |
 
-The row is met at every corner, with 9.3% at tt the largest. The falling step remains the harder one, because a bump of less than a millivolt after the summing branch recovers decides when the transistors enter the 0.5 mV band. frame_error_lsb is 1.6e-9 LSB at ss_hot, the corner of the slowest loop, and 5e-11 LSB or less elsewhere. noise_uvrms is 68.5 to 84.9 uVrms over the corners. The second pole ends on the top of its range at every corner but ff_hot (p2_bound), where the fitted zero stands for the phase of the poles above the fit.
+The row is met at tt, ss_cold and ss_hot and missed at ff_hot and ff_cold, where the falling step of the transistors is decided by less than a millivolt. The model agrees with the rising step within 4.7% at every corner. frame_error_lsb is 2.3e-9 LSB at ss_hot, the corner of the slowest loop, and 7e-11 LSB or less elsewhere. noise_uvrms is 68.5 to 84.9 uVrms over the corners. The second pole ends on the top of its range at every corner but ff_hot (p2_bound), where the fitted zero stands for the phase of the poles above the fit.
 
 ## Why the falling step is hard to predict
 
 The figures of this section come from the circuit before the current-source units, the bottom mirror and the level shift were resized for the offset (Offset and noise, Attempts), at commit 74ce55d. The mechanism is the same in the present circuit.
 
-In a falling slew the input pair takes M5's current away, node A and the summing mirror's diode node B fall from about 1.54 V and 0.53 V to 0.3 V, and M8 stops sinking current from VGN. The output then falls with the whole of M6's current on the Miller node and none of the summing branch's. When ve comes back to within about 10 mV, A and B recover within 50 ns, M8 pulls VGN down by 12 to 17 mV, and the output stops. On the extracted core at ff_hot (0.5 V step) the output error falls from 13 mV to 0.3 mV in 75 ns while ve goes from -8.6 mV to 0. What is left is a bump of 0.36 mV that decays in about 0.25 us. It stays inside the 0.5 mV band, so the transistors settle at 0.60 us. On the schematic at the same corner the recovery starts at ve = -18 mV and leaves about 5 mV, the transistors settle at 0.93 us, and the model meets the row with 3.0% (`signoff sim signoff/caebuf.toml model --corner ff_hot --schematic`). The unity-gain frequency and the second pole of the two netlists differ by 4 to 5%. The settling time of the falling step therefore depends on where the recovery lands to within a fraction of a millivolt, which the parasitic capacitance of the drawn core moves, and which the height of the step moves too: the deeper the branch runs dry, the later and harder it recovers. Parameters fitted from a 1 V step therefore mispredict the 0.5 V step at the fast corners, and 0.5 V steps over the two halves of the range predict it (attempts 4 and 7). The rising step has no such recovery, because the branch that runs dry in it feeds T, which the class-AB loop holds.
+In a falling slew the input pair takes M5's current away, node A and the summing mirror's diode node B fall from about 1.54 V and 0.53 V to 0.3 V, and M8 stops sinking current from VGN. The output then falls with the whole of M6's current on the Miller node and none of the summing branch's. When ve comes back to within about 10 mV, A and B recover within 50 ns, M8 pulls VGN down by 12 to 17 mV, and the output stops. On the extracted core at ff_hot (0.5 V step) the output error falls from 13 mV to 0.3 mV in 75 ns while ve goes from -8.6 mV to 0. What is left is a bump of 0.36 mV that decays in about 0.25 us. It stays inside the 0.5 mV band, so the transistors settle at 0.60 us. On the schematic at the same corner the recovery starts at ve = -18 mV and leaves about 5 mV, the transistors settle at 0.93 us, and the model meets the row with 3.0% (`signoff sim signoff/caebuf.toml model --corner ff_hot --schematic`). The unity-gain frequency and the second pole of the two netlists differ by 4 to 5%. The settling time of the falling step therefore depends on where the recovery lands to within a fraction of a millivolt, which the parasitic capacitance of the drawn core moves, and which the height of the step moves too: the deeper the branch runs dry, the later and harder it recovers. A model whose large-signal parameters come from one step height therefore mispredicts the falling step at the fast corners at another height (attempts 4 and 7 below). The rising step has no such recovery, because the branch that runs dry in it feeds T, which the class-AB loop holds.
 
 ## Attempts
 
@@ -92,14 +92,14 @@ On the present circuit, with the corrections of the review (M1 to M4), `signoff 
 
 | Attempt | Large-step bench | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| 4 | one 1 V step each way, OUT between 0.4 V and 1.4 V | 5.1 | 4.7 | 1.9 | 23.8 | 29.8 |
-| 7 | four 0.5 V steps over the two halves of the ADC range (the bench kept) | 9.3 | 3.5 | 3.0 | 8.0 | 3.7 |
+| 4 | one 1 V step each way, OUT between 0.4 V and 1.4 V (the bench kept) | 5.1 | 4.7 | 1.9 | 23.8 | 29.8 |
+| 7 | four 0.5 V steps over the two halves of the ADC range, OUT between 0.4, 0.9 and 1.4 V | 9.3 | 3.5 | 3.0 | 8.0 | 3.7 |
 
-Attempt 4 was kept over attempts 1 to 6 because it follows the circuit, and attempt 7 keeps its model and changes only the steps that its large-signal parameters are fitted against.
+Attempt 7 met the row at every corner and is not kept. Its steps have the judged height in the judged circuit, 0.25 V away from the judged levels, and a second review fitted the same model against the judged record itself and found the same parameters within 1.1% and the same figures within 0.4 percentage points (Design review, review of the fixes to the behavioural model, N1). The row then no longer tests the model. The same parameters, run against transistor steps of other heights at the judged levels, missed by up to 40.4% at 0.25 V (ff_cold) and 22.8% at 1 V (ff_hot), so the model of attempt 7 holds at the height it was fitted at and not at the other heights of the frame record (N2). Attempt 4 keeps a model that follows the circuit and a large step of another height, and the row stays unmet at ff_hot and ff_cold with 23.8% and 29.8%.
 
 ## Planted fault
 
-tests/faults/wire_load_on_t_in_picofarads.patch types the estimated wire load on the Miller node T in the top cell as 8p instead of 8f. Its [[fault]] entry in signoff/caebuf.toml names the row spec:model_agreement, and `signoff run signoff/caebuf.toml` reran the model bench with it at the five corners: the second pole that the open-loop fit finds falls to 3.4 MHz at tt, and the agreement misses at every corner, 25.6 to 35.6%. The same slip on VGN (8 pF) missed by 28.3 to 32.8% at four corners, but its large-signal fit failed at ss_cold, which would stop the bench rather than give a figure; on node B it gave 11.3% at tt, inside the limit. These three were tried by running caebuf/model_bench.py at each corner on a copy of the project with the top cell edited.
+tests/faults/wire_load_on_t_in_picofarads.patch types the estimated wire load on the Miller node T in the top cell as 8p instead of 8f. Its [[fault]] entry in signoff/caebuf.toml names the row spec:model_agreement. With the slip the transistors' 0.5 V step keeps a slow tail, with a time constant near 0.24 us at tt against the model's 0.09 us (Design review, N3), and caebuf/model_bench.py, run at each corner on a copy of the project with the top cell edited, gives 32.6% at tt, 32.4% at ss_cold, 30.1% at ss_hot, 35.1% at ff_hot and 37.2% at ff_cold. signoff counts no catch while the row misses ff_hot and ff_cold without the slip, so the fault stands in signoff/pending. The same slip on VGN (8 pF) missed by 28.3 to 32.8% at four corners, but its large-signal fit failed at ss_cold, which would stop the bench rather than give a figure; on node B it gave 11.3% at tt, inside the limit. Those two were run with the large-step bench of attempt 7.
 
 Before the resizing for the offset, and with the model fitted against a 1 V step, the slips below were tried by editing the simulated netlist of the model bench at tt. The figure at tt was then 2.0% on the schematic and 4.3% on the extracted core without a slip. They change drawn geometry, and the layout scripts place their wiring for the drawn sizes (a nulling resistor at L 2.4 um leaves its ends open), so none of them was made a patch.
 
