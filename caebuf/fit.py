@@ -5,7 +5,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from caebuf.measure import crossings
-from caebuf.model import Circuit, replay, source_points
+from caebuf.model import Circuit, replay, source_points, two_pole
 
 
 class FitError(ValueError):
@@ -34,11 +34,6 @@ class OpenLoop:
     p2: float
     zero: float
     p2_bounded: bool
-
-
-def two_pole(frequency, a0, p1, p2, zero):
-    s = 2j * math.pi * np.asarray(frequency, dtype=float)
-    return a0 * (1 + s / zero) / ((1 + s / p1) * (1 + s / p2))
 
 
 def fit_open_loop(frequency, gain, span=OPEN_LOOP_SPAN):

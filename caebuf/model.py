@@ -21,6 +21,11 @@ class ModelError(ValueError):
     pass
 
 
+def two_pole(frequency, a0, p1, p2, zero):
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    return a0 * (1 + s / zero) / ((1 + s / p1) * (1 + s / p2))
+
+
 @dataclass
 class Buffer:
     a0: float
@@ -54,8 +59,7 @@ class Buffer:
         return self.half_tail * (RECYCLING - 1) / 2
 
     def open_loop(self, frequency):
-        s = 2j * math.pi * np.asarray(frequency, dtype=float)
-        return self.a0 * (1 + s / self.zero) / ((1 + s / self.p1) * (1 + s / self.p2))
+        return two_pole(frequency, self.a0, self.p1, self.p2, self.zero)
 
     def input_noise(self, frequency):
         frequency = np.asarray(frequency, dtype=float)

@@ -6,8 +6,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from caebuf.fit import FitError, fit_large_signal, fit_noise, fit_open_loop
 from caebuf.measure import MeasureError, step_figures
 from caebuf.model import (Application, Buffer, Circuit, ModelError, frame_error_lsb, frame_levels,

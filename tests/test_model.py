@@ -4,10 +4,10 @@ import math
 import numpy as np
 import pytest
 
-from caebuf.fit import FitError, fit_large_signal, fit_noise, fit_open_loop, segments, slew_rates, two_pole
+from caebuf.fit import FitError, fit_large_signal, fit_noise, fit_open_loop, segments, slew_rates
 from caebuf.measure import step_figures
 from caebuf.model import (Application, Buffer, Circuit, ModelError, frame_error_lsb, frame_levels,
-                          output_noise_uvrms, replay, settling_error_pct)
+                          output_noise_uvrms, replay, settling_error_pct, two_pole)
 from caebuf.rawfile import Raw
 
 TWO_PI = 2 * math.pi

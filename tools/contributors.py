@@ -9,6 +9,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from caebuf.rawfile import RawFileError, read_raw  # noqa: E402
+
 CONFIG = "signoff/caebuf.toml"
 INSTANCES = {"caebuf_bias": "xbias", "caebuf_rfc": "xrfc", "caebuf_classab": "xab",
              "caebuf_output": "xout"}
@@ -65,22 +69,6 @@ def replace_control(deck, lines):
     return deck
 
 
-def read_ascii_raw(path):
-    lines = path.read_text().splitlines()
-    start = lines.index("Variables:") if "Variables:" in lines else None
-    if start is None:
-        raise ContributorError(f"{path} holds no variables")
-    names = []
-    index = start + 1
-    while not lines[index].startswith("Values:"):
-        names.append(lines[index].split()[1])
-        index += 1
-    numbers = " ".join(lines[index + 1:]).split()[1:]
-    if len(numbers) < len(names):
-        raise ContributorError(f"{path} is truncated")
-    return dict(zip(names, (float(number) for number in numbers)))
-
-
 def noise(schematic):
     run = simulate("noise", "build/contributors/noise_run", schematic)
     folder = ROOT / "build" / "contributors" / "noise"
@@ -92,7 +80,8 @@ def noise(schematic):
                                   "setplot noise1", "set filetype=ascii", "write noise.raw"])
     (folder / "run.sp").write_text(deck)
     ngspice(folder)
-    vectors = read_ascii_raw(folder / "noise.raw")
+    raw = read_raw(folder / "noise.raw", scale="frequency")
+    vectors = {name: float(raw[name][0]) for name in raw.names}
 
     gain = vectors["onoise_spectrum"] / vectors["inoise_spectrum"]
     cells = {instance: cell for cell, instance in INSTANCES.items()}
@@ -258,7 +247,7 @@ def main():
             noise(arguments.schematic)
         else:
             offset(arguments.schematic)
-    except ContributorError as error:
+    except (ContributorError, RawFileError) as error:
         sys.exit(f"contributors: {error}")
 
 

@@ -157,12 +157,9 @@ def noise_data(run):
 
 def model_data(run):
     data = {}
-    for corner in run.corners:
-        transistors, model = run.raw(corner, "step.raw"), run.raw(corner, "model_step.raw")
-        times, rising = edges(transistors, "vsrc")
-        if len(times) != 2 or not rising[0] or rising[1]:
-            raise PlotError(f"{transistors.path}: vsrc has {len(times)} edges, not one up and one down")
-        data[corner] = [(raw.time, raw["out"]) for raw in (transistors, model)] + [times]
+    for corner, (time, out, times) in step_data(run).items():
+        model = run.raw(corner, "model_step.raw")
+        data[corner] = [(time, out), (model.time, model["out"]), times]
     return data
 
 

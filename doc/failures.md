@@ -107,3 +107,7 @@ Seen in `signoff sim signoff/caebuf.toml ac step aol iq wake sleep noise --corne
 ## Model settling time of the falling step at the fast corners
 
 Seen in the first runs of the model bench, `signoff sim signoff/caebuf.toml model --corner tt,ss_cold,ss_hot,ff_hot,ff_cold` on the extracted core: a two-pole model with tanh slew limits settled the rising step within 5% of the transistors at every corner, and the falling step 7.8 to 73% too slowly. In a falling slew the summing branch runs dry, nodes A and B fall to 0.3 V, and their recovery near the end of the step stops the output abruptly. The model was given the recycling folded cascode's two branches and a summing mirror that returns late, fitted against a 1 V step, which brings tt, ss_cold and ss_hot within 5.1% but leaves ff_hot and ff_cold at 23.8 and 29.8% (`signoff run signoff/caebuf.toml`, after the resizing for the offset). There the transistors' settling time turns on a bump of less than 0.5 mV after the recovery, and how deep the branch runs dry depends on the height of the step. Fitting against 0.5 V steps over the two halves of the ADC range met the row at every corner, but a second review showed that it reproduces the judged record's own fit and misses at other step heights, so it was not kept. Seven attempts are recorded in the Behavioural model page (Attempts), and the row stays in signoff/pending.
+
+## Open-loop fit with its second pole at 1e16 Hz
+
+Seen in the first `signoff sim signoff/caebuf.toml model --corner tt,ss_cold,ss_hot,ff_hot,ff_cold` on the extracted core: the model bench stopped at ss_cold and ff_cold with "Unexpected istate in LSODA". Fitted up to 5 MHz, the open-loop response took the phase of the poles above its range as a zero in the right half-plane and pushed p2 out to 1e15 to 1e22 Hz, where the equations became too stiff to integrate, and at ss_cold it paired p2 with a zero near 0.6 MHz. The fit now stops at 1.5 times the unity-gain frequency and keeps p2 between that frequency and 40 times the fit's last frequency; the bench prints p2_bound when p2 ends on that bound.
