@@ -18,6 +18,7 @@ DECKS = {
     "slew": ROOT / "benches" / "model" / "slew.sp",
     "noise": ROOT / "benches" / "noise.sp",
     "step": ROOT / "benches" / "step.sp",
+    "small_step": ROOT / "benches" / "model" / "small_step.sp",
 }
 STEP_STOP = 12e-6
 OPEN_LOOP_LEVEL = 0.9
@@ -88,6 +89,7 @@ def run(folder, header, netlist, temperature):
     noise = run_deck("noise", header, netlist, folder)
     needed(noise, "en_nv", "noise")
     run_deck("step", header, netlist, folder)
+    run_deck("small_step", header, netlist, folder)
 
     record = read_raw(folder / "openloop.raw", scale="frequency")
     response = fit_open_loop(record.frequency, record["gain"])
@@ -114,6 +116,11 @@ def run(folder, header, netlist, temperature):
     write_raw(folder / "model_step.raw", model.vectors, title="caebuf model, 0.5 V step")
     model_times = directions(step_figures(model, STEP_STOP))
 
+    # the judged step at half its height
+    small = read_raw(folder / "small_step.raw")
+    small_transistor_times = directions(step_figures(small, STEP_STOP))
+    small_model_times = directions(step_figures(replay(circuit, small), STEP_STOP))
+
     figures = [
         ("a0_db", 20 * math.log10(a0)),
         ("gbw_mhz", buffer.gbw / (2 * math.pi) / 1e6),
@@ -134,6 +141,11 @@ def run(folder, header, netlist, temperature):
         ("transistor_rise_us", transistor_times["rising"]),
         ("transistor_fall_us", transistor_times["falling"]),
         ("settle_error_pct", settling_error_pct(model_times, transistor_times)),
+        ("small_model_rise_us", small_model_times["rising"]),
+        ("small_model_fall_us", small_model_times["falling"]),
+        ("small_transistor_rise_us", small_transistor_times["rising"]),
+        ("small_transistor_fall_us", small_transistor_times["falling"]),
+        ("small_settle_error_pct", settling_error_pct(small_model_times, small_transistor_times)),
         ("frame_error_lsb", frame_error_lsb(circuit, frame_levels(seed=FRAME_SEED))),
         ("noise_uvrms", output_noise_uvrms(buffer, application)),
     ]

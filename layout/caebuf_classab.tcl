@@ -179,6 +179,9 @@ row nfet $nedge $dev(XD4,left) -1 [list \
     XMLK 5 2 2 0.3 $vssbottom \
     XMG1 5 2 4 0.3 $vssbottom]
 
+# slew-recovery clamp at the right end of the nmos row, under XMLS
+row nfet $nedge $dev(XMAP,right) 1 [list XMCA 1 0.5 1 0.3 $vssbottom]
+
 set left 0.0
 set right $dev(XMLS,right)
 
@@ -196,8 +199,8 @@ foreach inst {XD1 XMH XMAN XD2 XMABP XMFP XMLSC XMLS} {
 }
 
 set ybottom [tcl::mathfunc::min $dev(XMLKC,ringbottom) $dev(XMLK,ringbottom) $dev(XMG1,ringbottom) $dev(XMAP,ringbottom)]
-rect m1 $dev(XMG1,left) [expr {$ybottom - 0.27}] $dev(XMAP,right) [expr {$ybottom + 0.23}]
-foreach inst {XMG1 XMLK XMLKC XD3 XD4 XMABN XMFN XMAP} {
+rect m1 $dev(XMG1,left) [expr {$ybottom - 0.27}] $dev(XMCA,right) [expr {$ybottom + 0.23}]
+foreach inst {XMG1 XMLK XMLKC XD3 XD4 XMABN XMFN XMAP XMCA} {
     rect m1 $dev($inst,left) $ybottom $dev($inst,right) [expr {$dev($inst,ringbottom) + 0.17}]
 }
 foreach {inst k} {XMG1 0 XMG1 2 XMG1 4 XMLK 0 XMLK 2 XD3 0 XMAP 1} {
@@ -279,6 +282,22 @@ foreach {inst k y} [list XMABP 0 $yt XMABP 1 $ypstack XMFP 0 $ypstack XMFP 1 $yp
     vwire m3 0.3 $x $y $ynstack
     stack $x $ynstack
 }
+
+# slew-recovery clamp: VDD down from the top rail in metal3 onto its drain, T along lower1
+# onto its gate, A from the floating source's metal3 along the nmos ring tops
+set ycamid [expr {($dev(XMCA,top) + $dev(XMCA,bottom)) / 2.0}]
+set yca [expr {$nedge - 0.3}]
+stack [sd XMCA 1] $ytop
+vwire m3 0.3 [sd XMCA 1] $ytop $ycamid
+stack [sd XMCA 1] $ycamid
+bar XMCA top [gate XMCA 0] [gate XMCA 0]
+hwire m2 0.3 [sd XMABP 0] [gate XMCA 0] $lower1
+via2 [sd XMABP 0] $lower1
+nstub [gate XMCA 0] $lower1
+hwire m2 0.32 [sd XMFP 0] [sd XMCA 0] $yca
+via2 [sd XMFP 0] $yca
+vwire m2 0.32 [sd XMCA 0] $yca $ycamid
+via1 [sd XMCA 0] $ycamid
 
 # channel
 # VBP and VBPC

@@ -41,6 +41,7 @@ MODEL_PARAMETERS = (
     ("transistor_rise_us", "0.1% settling of the rising step, transistors", "us"),
     ("transistor_fall_us", "0.1% settling of the falling step, transistors", "us"),
     ("settle_error_pct", "Settling-time error of the model", "%"),
+    ("small_settle_error_pct", "Settling-time error of the model, 0.25 V step", "%"),
     ("frame_error_lsb", "Worst frame settling error, 10-bit LSB", "LSB"),
     ("noise_uvrms", "Output noise over the ADC band", "uVrms"),
 )

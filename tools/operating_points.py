@@ -553,7 +553,8 @@ def report(design, corners, results, version):
         f"at the application's rest ({APPLICATION_LEVEL:g} V) at each corner, and the least over "
         f"every corner and all three levels. A negative margin fails. The devices "
         f"of {SWITCH_BLOCK} are switches and logic, fully on or off in operation, and are listed "
-        "without a flag.",
+        "without a flag. The slew-recovery clamp XMCA of caebuf_classab is off at rest and "
+        "conducts only in a falling slew.",
         ("Block", "Device", "Type", "W / L (um)", "Least"), names, saturation_rows)
     if other_levels:
         out.append("Amplifier devices out of saturation at the other levels, margin in mV:")

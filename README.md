@@ -2,7 +2,7 @@
 
 Caebuf is a micropower rail-to-rail output buffer hard macro on SKY130 for the readout channel of a sensor chip. It drives the 10 pF sampling capacitor of an ADC at more than 1 MHz unity-gain bandwidth on less than 40 uA, and sleeps at leakage between frames. The circuit is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po, for 1.62 to 1.98 V and -40 to 85 C.
 
-A recycling folded-cascode input stage (NMOS pair in four halves, K = 3) drives a common-source class-AB output stage through a level-shifted floating class-AB control of the Monticelli type. Two Miller capacitors with nulling resistors, one to the first-stage node T and one to VGN, split the poles. A wide-swing cascode bias block derives every bias from a 1 uA reference current, and the power-down block clamps every bias, cascode and gate node to the rail that turns its devices off when EN is low, leaving OUT high-impedance.
+A recycling folded-cascode input stage (NMOS pair in four halves, K = 3) drives a common-source class-AB output stage through a level-shifted floating class-AB control of the Monticelli type. Two Miller capacitors with nulling resistors, one to the first-stage node T and one to VGN, split the poles. A follower from VDD clamps the summing branch's node A under T in a falling slew, so that the branch recovers without a recharge that would decide where the step lands. A wide-swing cascode bias block derives every bias from a 1 uA reference current, and the power-down block clamps every bias, cascode and gate node to the rail that turns its devices off when EN is low, leaving OUT high-impedance.
 
 ```
         IREF                          EN
@@ -42,20 +42,20 @@ All figures below are from the extracted core, and those of the model rows from 
 | Row | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
 | Unity-gain bandwidth into 10 pF | at least 1 | 1.612 | MHz | ss_hot | extracted core | met |
-| Phase margin into 10 pF | at least 55 | 69.96 | deg | ff_hot | extracted core | met |
+| Phase margin into 10 pF | at least 55 | 69.9 | deg | ff_hot | extracted core | met |
 | Settling to 0.1% of a 0.5 V step, gain -1, typical corner | at most 4 | 1.143 | us | tt | extracted core | met |
 | Settling to 0.1% of a 0.5 V step, gain -1 | at most 4 | 1.392 | us | ss_hot | extracted core | met |
 | Open-loop gain, outputs 0.15 V to VDD - 0.15 V, 100 kohm to mid-rail | at least 70 | 88.63 | dB | ss_hot | extracted core | met |
-| Wake-up from EN to 0.1% settling | at most 10 | 2.344 | us | ff_cold | extracted core | met |
-| Power-down supply current, EN low, reference stopped | at most 300 | 0.4922 | nA | ff_hot | extracted core | met |
+| Wake-up from EN to 0.1% settling | at most 10 | 2.348 | us | ff_cold | extracted core | met |
+| Power-down supply current, EN low, reference stopped | at most 300 | 0.4973 | nA | ff_hot | extracted core | met |
 | Quiescent supply current | at most 40 | 27.71 | uA | tt | extracted core | met |
-| Model against transistors, 0.1% settling time of the 0.5 V step | at most 15 | 29.76 | % | ff_cold | model fitted from the extracted core | missed |
-| Settling to 0.1% of a 0.5 V step, every mismatch sample | at most 4 | 1.234 | us | tt sample 10 | extracted core | met |
-| Phase margin into 10 pF, every mismatch sample | at least 55 | 68.17 | deg | tt sample 9 | extracted core | met |
-| Quiescent supply current, every mismatch sample | at most 40 | 28.58 | uA | tt sample 10 | extracted core | met |
+| Model against transistors, 0.1% settling time of the 0.5 V step | at most 15 | 3.907 | % | ss_cold | model fitted from the extracted core | met |
+| Settling to 0.1% of a 0.5 V step, every mismatch sample | at most 4 | 1.23 | us | tt sample 10 | extracted core | met |
+| Phase margin into 10 pF, every mismatch sample | at least 55 | 72.22 | deg | tt sample 9 | extracted core | met |
+| Quiescent supply current, every mismatch sample | at most 40 | 28.99 | uA | tt sample 2 | extracted core | met |
 | Input offset sigma, untrimmed | at most 3 | 2.218 | mV | tt, sigma of 30 samples | extracted core | met (stretch) |
 | Input-referred noise at 10 kHz | at most 80 | 130.2 | nV/rtHz | tt | extracted core | missed (stretch) |
-| Model: settling error at the end of a 5 us window over a frame, 10-bit LSB | none | 2.259e-09 | LSB | ss_hot | model fitted from the extracted core | no limit (stretch) |
+| Model: settling error at the end of a 5 us window over a frame, 10-bit LSB | none | 8.224e-09 | LSB | ss_hot | model fitted from the extracted core | no limit (stretch) |
 | Model: output noise integrated over the ADC band | none | 84.93 | uVrms | ss_hot | model fitted from the extracted core | no limit (stretch) |
 
 Worst figure of each row over its corners and samples, from `signoff run signoff/caebuf.toml`.

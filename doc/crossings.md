@@ -22,20 +22,20 @@ Every one of the 84 row judgements meets its limit.
 
 | Crossing | Bench | Figures printed |
 |---|---|---|
-| sf_cold | ac | ugb_hz=2.0176e+06, phase_deg=-93.465, ugb_mhz=2.0176, pm_deg=86.535 |
-| sf_cold | sleep | ivdd_a=-7.1115e-11, ipd_na=0.071115 |
-| sf_cold_fastrc | ac | ugb_hz=2.3817e+06, phase_deg=-106.91, ugb_mhz=2.3817, pm_deg=73.086 |
-| sf_cold_fastrc | sleep | ivdd_a=-7.1115e-11, ipd_na=0.071115 |
-| fs_cold | ac | ugb_hz=2.0503e+06, phase_deg=-92.623, ugb_mhz=2.0503, pm_deg=87.377 |
-| fs_cold | sleep | ivdd_a=-7.1225e-11, ipd_na=0.071225 |
-| fs_cold_fastrc | ac | ugb_hz=2.4239e+06, phase_deg=-106, ugb_mhz=2.4239, pm_deg=74.003 |
-| fs_cold_fastrc | sleep | ivdd_a=-7.1225e-11, ipd_na=0.071225 |
-| ss_hot_highvdd | ac | ugb_hz=1.9797e+06, phase_deg=-111.35, ugb_mhz=1.9797, pm_deg=68.645 |
-| ss_hot_highvdd | sleep | ivdd_a=-3.3882e-10, ipd_na=0.33882 |
-| ff_cold_lowvdd | ac | ugb_hz=2.0488e+06, phase_deg=-91.878, ugb_mhz=2.0488, pm_deg=88.122 |
-| ff_cold_lowvdd | sleep | ivdd_a=-7.1806e-11, ipd_na=0.071806 |
-| ff_hot_lowvdd | ac | ugb_hz=1.6345e+06, phase_deg=-101.19, ugb_mhz=1.6345, pm_deg=78.812 |
-| ff_hot_lowvdd | sleep | ivdd_a=-4.5488e-10, ipd_na=0.45488 |
+| sf_cold | ac | ugb_hz=2.0144e+06, phase_deg=-93.638, ugb_mhz=2.0144, pm_deg=86.362 |
+| sf_cold | sleep | ivdd_a=-7.3863e-11, ipd_na=0.073863 |
+| sf_cold_fastrc | ac | ugb_hz=2.3775e+06, phase_deg=-107.1, ugb_mhz=2.3775, pm_deg=72.897 |
+| sf_cold_fastrc | sleep | ivdd_a=-7.3862e-11, ipd_na=0.073862 |
+| fs_cold | ac | ugb_hz=2.0497e+06, phase_deg=-92.709, ugb_mhz=2.0497, pm_deg=87.291 |
+| fs_cold | sleep | ivdd_a=-7.3852e-11, ipd_na=0.073852 |
+| fs_cold_fastrc | ac | ugb_hz=2.4231e+06, phase_deg=-106.1, ugb_mhz=2.4231, pm_deg=73.902 |
+| fs_cold_fastrc | sleep | ivdd_a=-7.3852e-11, ipd_na=0.073852 |
+| ss_hot_highvdd | ac | ugb_hz=1.9794e+06, phase_deg=-111.42, ugb_mhz=1.9794, pm_deg=68.585 |
+| ss_hot_highvdd | sleep | ivdd_a=-3.4325e-10, ipd_na=0.34325 |
+| ff_cold_lowvdd | ac | ugb_hz=2.0473e+06, phase_deg=-92.01, ugb_mhz=2.0473, pm_deg=87.99 |
+| ff_cold_lowvdd | sleep | ivdd_a=-7.4526e-11, ipd_na=0.074526 |
+| ff_hot_lowvdd | ac | ugb_hz=1.6343e+06, phase_deg=-101.24, ugb_mhz=1.6343, pm_deg=78.759 |
+| ff_hot_lowvdd | sleep | ivdd_a=-4.5921e-10, ipd_na=0.45921 |
 | sf_cold | bias | isink_a=9.8072e-07, isource_a=1.0074e-06, vds_sink_v=0.11892, isink_ua=0.98072, isource_ua=1.0074 |
 | sf_cold | rfc | gm_us=83.382, islew_ua=8.1145 |
 | sf_cold | classab | idle_ua=10.649, vabp_v=0.17181, vdd_t_v=0.27487, tvgn_v=0.73523 |

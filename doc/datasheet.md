@@ -27,7 +27,7 @@ INN --+ caebuf_   |  T, VGN   | control   |  VGN  | caebuf_     |  |
 |---|---|---|
 | Bias distribution | caebuf_bias | derives VBN, VBNC, VBP and VBPC from IREF, with cascoded references |
 | RFC input stage | caebuf_rfc | input pair in four halves, recycling mirrors, folded cascodes and the summing branch |
-| Class-AB control | caebuf_classab | floating class-AB pair, level shift from T to VGP, replica chains for VABP and VABN |
+| Class-AB control | caebuf_classab | floating class-AB pair, level shift from T to VGP, replica chains for VABP and VABN, slew-recovery clamp of the summing branch |
 | Output stage | caebuf_output | common-source output devices, two Miller capacitors with nulling resistors |
 | Power-down | caebuf_pd | enable buffer and the clamps of every bias, cascode and gate node |
 
@@ -82,42 +82,42 @@ The wake-up time runs from the rising edge of EN until OUT stays within 0.1% of 
 The source column says which netlist each figure comes from. The extracted core is the macro with caebuf_bias, caebuf_rfc, caebuf_classab and caebuf_output simulated from the netlists that Magic extracts from their layout (capacitance only), the wires between them as estimated loads, and caebuf_pd from its schematic. Model rows come from the Python model with its parameters fitted from block benches of the extracted core at the same corner. The specification names the schematic for the quiescent current, the offset and the noise. These rows are given on the extracted core like the others, and the open items below quote the schematic figures of the offset and the noise beside the extracted ones.
 
 <!-- characteristics: written by tools/datasheet.py -->
-Worst figure of each row of the specification over its corners and samples, from `signoff run signoff/caebuf.toml` of 2026-12-25 13:49 UTC, on the extracted core (caebuf_bias, caebuf_classab, caebuf_output, caebuf_rfc extracted by Magic, caebuf_pd from its schematic).
+Worst figure of each row of the specification over its corners and samples, from `signoff run signoff/caebuf.toml` of 2026-12-25 14:26 UTC, on the extracted core (caebuf_bias, caebuf_classab, caebuf_output, caebuf_rfc extracted by Magic, caebuf_pd from its schematic).
 
 | Row | Limit | Worst | Unit | Where | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| Unity-gain bandwidth into 10 pF | at least 1 | 1.612 | MHz | ss_hot | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 13:49 UTC | met |
-| Phase margin into 10 pF | at least 55 | 69.96 | deg | ff_hot | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 13:49 UTC | met |
-| Settling to 0.1% of a 0.5 V step, gain -1, typical corner | at most 4 | 1.143 | us | tt | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 13:49 UTC | met |
-| Settling to 0.1% of a 0.5 V step, gain -1 | at most 4 | 1.392 | us | ss_hot | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 13:49 UTC | met |
-| Open-loop gain, outputs 0.15 V to VDD - 0.15 V, 100 kohm to mid-rail | at least 70 | 88.63 | dB | ss_hot | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 13:49 UTC | met |
-| Wake-up from EN to 0.1% settling | at most 10 | 2.344 | us | ff_cold | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 13:49 UTC | met |
-| Power-down supply current, EN low, reference stopped | at most 300 | 0.4922 | nA | ff_hot | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 13:49 UTC | met |
-| Quiescent supply current | at most 40 | 27.71 | uA | tt | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 13:49 UTC | met |
-| Model against transistors, 0.1% settling time of the 0.5 V step | at most 15 | 29.76 | % | ff_cold | model fitted from the extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 13:49 UTC | missed |
-| Settling to 0.1% of a 0.5 V step, every mismatch sample | at most 4 | 1.234 | us | tt sample 10 | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 13:49 UTC | met |
-| Phase margin into 10 pF, every mismatch sample | at least 55 | 68.17 | deg | tt sample 9 | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 13:49 UTC | met |
-| Quiescent supply current, every mismatch sample | at most 40 | 28.58 | uA | tt sample 10 | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 13:49 UTC | met |
-| Input offset sigma, untrimmed | at most 3 | 2.218 | mV | tt, sigma of 30 samples | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 13:49 UTC | met (stretch) |
-| Input-referred noise at 10 kHz | at most 80 | 130.2 | nV/rtHz | tt | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 13:49 UTC | missed (stretch) |
-| Model: settling error at the end of a 5 us window over a frame, 10-bit LSB | none | 2.259e-09 | LSB | ss_hot | model fitted from the extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 13:49 UTC | no limit (stretch) |
-| Model: output noise integrated over the ADC band | none | 84.93 | uVrms | ss_hot | model fitted from the extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 13:49 UTC | no limit (stretch) |
+| Unity-gain bandwidth into 10 pF | at least 1 | 1.612 | MHz | ss_hot | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 14:26 UTC | met |
+| Phase margin into 10 pF | at least 55 | 69.90 | deg | ff_hot | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 14:26 UTC | met |
+| Settling to 0.1% of a 0.5 V step, gain -1, typical corner | at most 4 | 1.143 | us | tt | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 14:26 UTC | met |
+| Settling to 0.1% of a 0.5 V step, gain -1 | at most 4 | 1.392 | us | ss_hot | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 14:26 UTC | met |
+| Open-loop gain, outputs 0.15 V to VDD - 0.15 V, 100 kohm to mid-rail | at least 70 | 88.63 | dB | ss_hot | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 14:26 UTC | met |
+| Wake-up from EN to 0.1% settling | at most 10 | 2.348 | us | ff_cold | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 14:26 UTC | met |
+| Power-down supply current, EN low, reference stopped | at most 300 | 0.4973 | nA | ff_hot | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 14:26 UTC | met |
+| Quiescent supply current | at most 40 | 27.71 | uA | tt | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 14:26 UTC | met |
+| Model against transistors, 0.1% settling time of the 0.5 V step | at most 15 | 3.907 | % | ss_cold | model fitted from the extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 14:26 UTC | met |
+| Settling to 0.1% of a 0.5 V step, every mismatch sample | at most 4 | 1.230 | us | tt sample 10 | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 14:26 UTC | met |
+| Phase margin into 10 pF, every mismatch sample | at least 55 | 72.22 | deg | tt sample 9 | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 14:26 UTC | met |
+| Quiescent supply current, every mismatch sample | at most 40 | 28.99 | uA | tt sample 2 | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 14:26 UTC | met |
+| Input offset sigma, untrimmed | at most 3 | 2.218 | mV | tt, sigma of 30 samples | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 14:26 UTC | met (stretch) |
+| Input-referred noise at 10 kHz | at most 80 | 130.2 | nV/rtHz | tt | extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 14:26 UTC | missed (stretch) |
+| Model: settling error at the end of a 5 us window over a frame, 10-bit LSB | none | 8.224e-09 | LSB | ss_hot | model fitted from the extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 14:26 UTC | no limit (stretch) |
+| Model: output noise integrated over the ADC band | none | 84.93 | uVrms | ss_hot | model fitted from the extracted core | `signoff run signoff/caebuf.toml`, 2026-12-25 14:26 UTC | no limit (stretch) |
 <!-- end of characteristics -->
 
 ### Figures at each corner
 
 <!-- corners: written by tools/datasheet.py -->
-Figures of the rows that are judged at every corner, from `signoff run signoff/caebuf.toml` of 2026-12-25 13:49 UTC, on the extracted core (caebuf_bias, caebuf_classab, caebuf_output, caebuf_rfc extracted by Magic, caebuf_pd from its schematic). The model rows come from the model fitted at each corner.
+Figures of the rows that are judged at every corner, from `signoff run signoff/caebuf.toml` of 2026-12-25 14:26 UTC, on the extracted core (caebuf_bias, caebuf_classab, caebuf_output, caebuf_rfc extracted by Magic, caebuf_pd from its schematic). The model rows come from the model fitted at each corner.
 
 | Row | Unit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| Unity-gain bandwidth into 10 pF | MHz | 2.000 | 2.031 | 1.612 | 2.000 | 2.463 |
-| Phase margin into 10 pF | deg | 77.68 | 86.85 | 77.35 | 69.96 | 78.54 |
-| Settling to 0.1% of a 0.5 V step, gain -1 | us | 1.143 | 1.320 | 1.392 | 1.008 | 0.9654 |
+| Unity-gain bandwidth into 10 pF | MHz | 2.000 | 2.030 | 1.612 | 2.000 | 2.461 |
+| Phase margin into 10 pF | deg | 77.62 | 86.75 | 77.30 | 69.90 | 78.39 |
+| Settling to 0.1% of a 0.5 V step, gain -1 | us | 1.143 | 1.319 | 1.392 | 1.017 | 0.9642 |
 | Open-loop gain, outputs 0.15 V to VDD - 0.15 V, 100 kohm to mid-rail | dB | 97.15 | 97.96 | 88.63 | 97.80 | 102.7 |
-| Wake-up from EN to 0.1% settling | us | 2.140 | 1.922 | 1.894 | 2.103 | 2.344 |
-| Model against transistors, 0.1% settling time of the 0.5 V step | % | 5.143 | 4.700 | 1.913 | 23.82 | 29.76 |
-| Model: settling error at the end of a 5 us window over a frame, 10-bit LSB | LSB | 6.808e-13 | 6.676e-11 | 2.259e-09 | 1.371e-15 | 3.712e-17 |
+| Wake-up from EN to 0.1% settling | us | 2.143 | 1.924 | 1.897 | 2.106 | 2.348 |
+| Model against transistors, 0.1% settling time of the 0.5 V step | % | 0.7555 | 3.907 | 0.3696 | 0.3342 | 1.926 |
+| Model: settling error at the end of a 5 us window over a frame, 10-bit LSB | LSB | 8.044e-12 | 1.227e-10 | 8.224e-09 | 7.908e-14 | 5.566e-15 |
 | Model: output noise integrated over the ADC band | uVrms | 76.58 | 69.37 | 84.93 | 83.89 | 68.51 |
 <!-- end of corners -->
 
@@ -128,8 +128,6 @@ Every row that is not met, and every part of the macro that is not finished, sta
 <!-- pending: written by tools/datasheet.py -->
 | Item | Reason |
 |---|---|
-| `caebuf:spec:model_agreement` | missed at ff_hot (23.8%) and ff_cold (29.8%) on the extracted core against 15%, met at tt, ss_cold and ss_hot (5.1, 4.7, 1.9%); the falling step of the transistors ends with the recovery of the summing branch, whose landing within a fraction of a millivolt decides its settling time and changes with the height of the step; seven recorded attempts (Behavioural model, Attempts); the one that met every corner fitted the model against steps of the judged height and is not kept (Design review, N1 and N2) |
-| `caebuf:faults:wire_load_on_t_in_picofarads` | the row it names, model_agreement, misses ff_hot and ff_cold without the slip, so signoff cannot count the catch; with the slip the row reads 30.1 to 37.2% at all five corners, against 1.9 to 5.1% at tt, ss_cold and ss_hot without it (Behavioural model, Planted fault) |
 | `noise` | stretch row, printed by signoff and gating nothing: best 130.3 nV/rtHz at 10 kHz at tt on the extracted core against 80 nV/rtHz (130.2 nV/rtHz on the schematic, 183.4 nV/rtHz before the attempts); three attempts are recorded in Offset and noise, section Attempts; out of reach because the flicker noise of the input halves alone is 102 nV/rtHz and only their gate area, which sets the INN capacitance, lowers it |
 <!-- end of pending -->
 
@@ -142,11 +140,11 @@ Copied from [Mismatch over corners](mismatch.md), which `make mismatch` writes. 
 
 | Corner | PM nominal (deg) | PM worst (deg) | PM mean (deg) | PM sigma (deg) | Samples under 60 deg | Samples under 55 deg | Iq nominal (uA) | Iq least (uA) | Iq greatest (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 77.7 | 68.2 | 78.1 | 3.02 | 0 | 0 | 27.7 | 24.6 | 31.2 |
-| ss_cold | 86.8 | 77.6 | 86.7 | 2.47 | 0 | 0 | 28.0 | 23.8 | 33.2 |
-| ss_hot | 77.3 | 67.8 | 77.8 | 3.15 | 0 | 0 | 25.7 | 23.5 | 28.2 |
-| ff_hot | 70.0 | 60.9 | 70.4 | 3.00 | 0 | 0 | 28.0 | 25.4 | 30.8 |
-| ff_cold | 78.5 | 64.4 | 77.2 | 3.84 | 0 | 0 | 32.1 | 26.9 | 38.3 |
+| tt | 77.6 | 72.2 | 78.4 | 2.22 | 0 | 0 | 27.7 | 24.1 | 30.7 |
+| ss_cold | 86.7 | 78.8 | 86.7 | 2.90 | 0 | 0 | 28.0 | 23.2 | 31.9 |
+| ss_hot | 77.3 | 71.8 | 78.1 | 2.28 | 0 | 0 | 25.7 | 23.1 | 27.9 |
+| ff_hot | 69.9 | 64.7 | 70.7 | 2.19 | 0 | 0 | 28.0 | 24.9 | 30.5 |
+| ff_cold | 78.4 | 67.1 | 78.8 | 3.38 | 0 | 0 | 32.1 | 26.1 | 37.2 |
 <!-- end of mismatch -->
 
 ## Corner crossings
@@ -174,27 +172,28 @@ Every one of the 84 row judgements meets its limit. The figures of each bench at
 The model in caebuf/model.py describes the buffer by its open-loop gain, two poles and a zero, the two folding branches of the recycling input stage with their rising and falling slew limits and the late return of the summing mirror after a falling slew, the input offset, and an input noise density with white and flicker parts. The `model` command bench fits these parameters at each corner from block benches run through the same corner header and netlist as the transistor benches. It then drives the model with the input of the transistor step bench and compares the 0.1% settling times of both steps, which gives the agreement row. The same fitted model runs the long records, which are too long for the transistors: the settling error at the end of a 5 us window over a frame of seeded random levels, in LSB of a 10-bit ADC with 1 V full scale, and the output noise of the application integrated over the ADC band. The equations, the fit and the definitions of these figures are given in [Behavioural model](model.md).
 
 <!-- model: written by tools/datasheet.py -->
-Parameters fitted by the model bench of `signoff run signoff/caebuf.toml` of 2026-12-25 13:49 UTC at each corner, from block benches on the extracted core (caebuf_bias, caebuf_classab, caebuf_output, caebuf_rfc extracted by Magic, caebuf_pd from its schematic), and the figures of the model run with them.
+Parameters fitted by the model bench of `signoff run signoff/caebuf.toml` of 2026-12-25 14:26 UTC at each corner, from block benches on the extracted core (caebuf_bias, caebuf_classab, caebuf_output, caebuf_rfc extracted by Magic, caebuf_pd from its schematic), and the figures of the model run with them.
 
 | Parameter | Unit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
 | Open-loop gain A0 | dB | 104.0 | 103.5 | 95.97 | 103.7 | 108.6 |
 | Gain-bandwidth product | MHz | 1.913 | 1.864 | 1.551 | 1.967 | 2.341 |
-| Second pole p2 (bound: not placed by the data, at the top of its range) | MHz | 119.7 (bound) | 134.3 (bound) | 106.7 (bound) | 11.91 | 150.7 (bound) |
-| Zero, as fitted | MHz | -10.24 | -45.32 | -7.929 | -11.46 | -13.33 |
-| Slew rate SR+ | V/us | 1.307 | 1.046 | 1.221 | 1.542 | 1.340 |
-| Slew rate SR- | V/us | 1.360 | 1.082 | 1.285 | 1.639 | 1.324 |
-| Summing mirror time constant | ns | 25.45 | 28.47 | 18.41 | 22.63 | 26.97 |
-| V(INP) - V(INN) with OUT held at 0.9 V | mV | -0.01190 | -0.02558 | -0.01552 | -0.006209 | -0.01397 |
+| Second pole p2 (bound: not placed by the data, at the top of its range) | MHz | 119.7 (bound) | 134.3 (bound) | 106.7 (bound) | 11.84 | 150.7 (bound) |
+| Zero, as fitted | MHz | -10.18 | -43.45 | -7.894 | -11.44 | -13.13 |
+| Slew rate SR+ | V/us | 1.316 | 1.048 | 1.227 | 1.563 | 1.353 |
+| Slew rate SR- | V/us | 1.185 | 1.002 | 1.152 | 1.395 | 1.155 |
+| Summing mirror time constant | ns | 14.37 | 23.60 | 8.667 | 10.03 | 14.11 |
+| V(INP) - V(INN) with OUT held at 0.9 V | mV | -0.01188 | -0.02556 | -0.01549 | -0.006180 | -0.01396 |
 | White input noise density | nV/rtHz | 45.36 | 36.10 | 54.87 | 54.31 | 35.69 |
 | Flicker noise corner | kHz | 94.62 | 134.0 | 73.42 | 74.51 | 136.0 |
 | Flicker noise slope |  | 0.8741 | 0.8722 | 0.8753 | 0.8755 | 0.8724 |
-| 0.1% settling of the rising step, model | us | 1.107 | 1.258 | 1.366 | 0.9734 | 0.9266 |
-| 0.1% settling of the falling step, model | us | 0.9844 | 1.133 | 1.301 | 0.8197 | 0.6480 |
-| 0.1% settling of the rising step, transistors | us | 1.143 | 1.320 | 1.392 | 1.008 | 0.9654 |
-| 0.1% settling of the falling step, transistors | us | 0.9363 | 1.092 | 1.307 | 0.6620 | 0.9225 |
-| Settling-time error of the model | % | 5.143 | 4.700 | 1.913 | 23.82 | 29.76 |
-| Worst frame settling error, 10-bit LSB | LSB | 6.808e-13 | 6.676e-11 | 2.259e-09 | 1.371e-15 | 3.712e-17 |
+| 0.1% settling of the rising step, model | us | 1.134 | 1.268 | 1.387 | 1.009 | 0.9596 |
+| 0.1% settling of the falling step, model | us | 1.131 | 1.209 | 1.390 | 1.014 | 0.9680 |
+| 0.1% settling of the rising step, transistors | us | 1.143 | 1.319 | 1.392 | 1.007 | 0.9642 |
+| 0.1% settling of the falling step, transistors | us | 1.127 | 1.182 | 1.389 | 1.017 | 0.9498 |
+| Settling-time error of the model | % | 0.7555 | 3.907 | 0.3696 | 0.3342 | 1.926 |
+| Settling-time error of the model, 0.25 V step | % | 2.379 | 7.205 | 1.613 | 2.354 | 4.717 |
+| Worst frame settling error, 10-bit LSB | LSB | 8.044e-12 | 1.227e-10 | 8.224e-09 | 7.908e-14 | 5.566e-15 |
 | Output noise over the ADC band | uVrms | 76.58 | 69.37 | 84.93 | 83.89 | 68.51 |
 <!-- end of model -->
 
@@ -203,7 +202,7 @@ Parameters fitted by the model bench of `signoff run signoff/caebuf.toml` of 202
 The four core blocks are drawn in Magic Tcl from the kit's device generators, and each is checked by DRC and LVS and simulated alone by a bench of its own. In caebuf_rfc the input halves and the recycling mirrors form common-centroid arrays with dummies and guard rings.
 
 <!-- blocks: written by tools/datasheet.py -->
-Rows of each drawn block simulated alone, loaded by its next stage, on the netlist that Magic extracts from its layout, from `signoff run signoff/caebuf_core.toml` of 2026-12-25 13:22 UTC. The limits are the project's own (Hand calculations, Design values of the block benches).
+Rows of each drawn block simulated alone, loaded by its next stage, on the netlist that Magic extracts from its layout, from `signoff run signoff/caebuf_core.toml` of 2026-12-25 14:20 UTC. The limits are the project's own (Hand calculations, Design values of the block benches).
 
 | Block | Row | Limit | Unit | tt | ss_cold | ff_hot | ff_cold_lowvdd | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -223,7 +222,7 @@ Rows of each drawn block simulated alone, loaded by its next stage, on the netli
 caebuf_pd is not drawn, so it has no area, and the total covers the drawn cells only, without the wiring between them.
 
 <!-- area: written by tools/datasheet.py -->
-Area of each drawn cell as the lvs check measures it, with the DRC and LVS results, from `signoff run signoff/caebuf_core.toml` of 2026-12-25 13:22 UTC.
+Area of each drawn cell as the lvs check measures it, with the DRC and LVS results, from `signoff run signoff/caebuf_core.toml` of 2026-12-25 14:20 UTC.
 
 | Cell | Area (um^2) | DRC | LVS |
 |---|---|---|---|
@@ -263,6 +262,7 @@ The cells are shown from left to right as caebuf_rfc, caebuf_classab, caebuf_bia
 - The block benches of caebuf_core run without mismatch.
 - ngspice has no periodic noise analysis, and its devices are silent in transient. The noise row is a small-signal .noise figure of the follower, and the output noise over the ADC band is integrated from the model's fitted density. No noise is simulated in a transient of the transistors.
 - The long records (the frame of settling windows and the noise over the ADC band) run in the model only.
+- The model's settling time is compared with the transistors' at the 0.5 V step of the row and at a 0.25 V step, which the model bench prints. Smaller steps of the frame record are not compared.
 - The EN threshold and the voltage at IREF are not characterised. The benches drive EN from rail to rail with a 10 ns edge through 1 kohm.
 - Wake-up is simulated only with the reference current already running when EN rises.
 

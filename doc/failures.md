@@ -106,7 +106,7 @@ Seen in `signoff sim signoff/caebuf.toml ac step aol iq wake sleep noise --corne
 
 ## Model settling time of the falling step at the fast corners
 
-Seen in the first runs of the model bench, `signoff sim signoff/caebuf.toml model --corner tt,ss_cold,ss_hot,ff_hot,ff_cold` on the extracted core: a two-pole model with tanh slew limits settled the rising step within 5% of the transistors at every corner, and the falling step 7.8 to 73% too slowly. In a falling slew the summing branch runs dry, nodes A and B fall to 0.3 V, and their recovery near the end of the step stops the output abruptly. The model was given the recycling folded cascode's two branches and a summing mirror that returns late, fitted against a 1 V step, which brings tt, ss_cold and ss_hot within 5.1% but leaves ff_hot and ff_cold at 23.8 and 29.8% (`signoff run signoff/caebuf.toml`, after the resizing for the offset). There the transistors' settling time turns on a bump of less than 0.5 mV after the recovery, and how deep the branch runs dry depends on the height of the step. Fitting against 0.5 V steps over the two halves of the ADC range met the row at every corner, but a second review showed that it reproduces the judged record's own fit and misses at other step heights, so it was not kept. Seven attempts are recorded in the Behavioural model page (Attempts), and the row stays in signoff/pending.
+Seen in the first runs of the model bench, `signoff sim signoff/caebuf.toml model --corner tt,ss_cold,ss_hot,ff_hot,ff_cold` on the extracted core: a two-pole model with tanh slew limits settled the rising step within 5% of the transistors at every corner, and the falling step 7.8 to 73% too slowly. In a falling slew the summing branch runs dry, nodes A and B fall to 0.3 V, and their recovery near the end of the step stops the output abruptly. The model was given the recycling folded cascode's two branches and a summing mirror that returns late, fitted against a 1 V step, which brings tt, ss_cold and ss_hot within 5.1% but leaves ff_hot and ff_cold at 23.8 and 29.8% (`signoff run signoff/caebuf.toml`, after the resizing for the offset). There the transistors' settling time turns on a bump of less than 0.5 mV after the recovery, and how deep the branch runs dry depends on the height of the step. Fitting against 0.5 V steps over the two halves of the ADC range met the row at every corner, but a second review showed that it reproduces the judged record's own fit and misses at other step heights, so it was not kept. Seven attempts on the model are recorded in the Behavioural model page (Attempts). The cause lay in the circuit, and the fix is the slew-recovery clamp XMCA in caebuf_classab, an nfet follower from VDD with its gate on T that holds A about 0.8 V under T while the branch is dry (Behavioural model, Slew recovery of the summing branch). With it the row is met at every corner with 3.9% at worst (`signoff run signoff/caebuf.toml`), at the cost of a falling slew 7 to 15% slower.
 
 ## Open-loop fit with its second pole at 1e16 Hz
 

@@ -29,6 +29,12 @@ The floating source MFN, MFP of the summing branch must keep both devices on. B 
 
 In a full step the a-half of the driven side collapses its fold node and the b-half takes nearly the whole 4 uA tail, as planned. The K device does not reach 12 uA, though, because its drain-source voltage shrinks as the cascode above it carries more current: the block bench of caebuf_rfc, with the summing node held at mid-rail and 0.25 V of differential input, gives 9.0 uA at tt, 8.2 uA at ss_cold and 9.4 uA at ff_hot (extracted), for 1.5 V/us into 6 pF at tt. The settling rows keep a wide margin all the same.
 
+## Slew recovery
+
+In a falling slew M5 carries nothing, and node A, which is as high-impedance as T, falls until the floating source leaves saturation. Without a clamp it fell to B, about 1.1 V, and B fell 0.1 to 0.25 V below its rest level, where the bottom mirror sinks almost nothing from VGN. At the end of the slew M5's current had to recharge A (mostly the gate-source capacitance of MFP, W 14 um, L 0.5 um, about 40 fF) and B before the mirror sank its rest current again, and the output went on falling meanwhile.
+
+XMCA is an nfet follower from VDD with its gate on T. It supplies A as soon as T - V(A) exceeds its threshold, about 0.8 V with the body effect (0.75 to 0.85 V in the step records at tt, ss_hot and ff_cold). There the floating source is still saturated and passes about the branch's rest current, so the mirror keeps sinking that current from VGN through the slew and the recovery, and A's recharge no longer moves the balance at VGN. The clamp's current is taken from the slew current. It is about the branch's 1.3 uA at tt against the 9 uA of the slew, which matches the 7 to 15% lower SR- of the model fits. At rest T - V(A) is under 30 mV, and with its source at 1.3 to 1.6 V the follower's threshold is higher still, so it carries no measurable current. The offset, supply current and phase margin rows move by less than 0.1%.
+
 ## Level shift and class-AB loops
 
 VDD - V(T) = Vsg(MP) - Vsg(Md). MP carries about 13 uA in ten fingers of W 10 um, L 0.5 um. Md carries 1 uA at W 8 um, L 0.15 um with its body on its source, in its own n-well, which removes the body effect that would otherwise add about 50 mV to Vsg(Md).

@@ -49,31 +49,37 @@ A model that settles too fast is as wrong as one that settles too slowly. A sign
 
 The large-signal parameters are fitted against the whole record of the 1 V step, its settling included, so the row tests whether a model fitted at one step height predicts the 0.5 V step. With SR+ and SR- taken from the 25-75% slopes alone and an instant mirror, the model missed the row at tt by a wide margin (24.9%, from the records of one `signoff sim signoff/caebuf.toml model --corner tt` run, Design review, review of the behavioural model, M5).
 
+The bench also runs the judged step at half its height (benches/model/small_step.sp, OUT between 0.775 V and 1.025 V) and prints small_settle_error_pct, defined in the same way. No row judges it. It shows whether the model holds at a height that neither the fit nor the row uses.
+
 ## Long records
 
-frame_error_lsb is the worst settling error at the end of a 5 us window over a 1024-sample frame of levels drawn evenly over 0.4 V to 1.4 V at OUT (seed 1), in LSB of a 10-bit ADC with 1 V full scale. Each window starts with a 10 ns source edge. The error is OUT's distance from the model's own rest level for that input, so the static errors of finite gain and offset are not counted. Each window is integrated in full, in chunks of 0.25 us, until ve and the mirror are within 0.1% of their ranges of rest, and the rest of the window is solved by the equations linearised there. The distance from rest is carried apart from the rest level through that linear part, so the figure is the decayed error itself and not the rounding of two levels near 1 V. Its size follows from the slowest closed-loop time constant (about 170 ns at ss_hot), over the 3 to 3.5 us that are left of the window after the slew. The model holds no slower settling mechanism than its poles and its mirror (dielectric absorption or self-heating, for example), so the figure says nothing of those. The model's settling time at step heights other than the 1 V of its fit is not verified against the transistors. A model fitted on 0.5 V steps missed by up to 40% at 0.25 V (Design review, N2), and the frame's random steps span 0 to 1 V, so the figure describes the model's linear tail rather than a verified settling error at every height.
+frame_error_lsb is the worst settling error at the end of a 5 us window over a 1024-sample frame of levels drawn evenly over 0.4 V to 1.4 V at OUT (seed 1), in LSB of a 10-bit ADC with 1 V full scale. Each window starts with a 10 ns source edge. The error is OUT's distance from the model's own rest level for that input, so the static errors of finite gain and offset are not counted. Each window is integrated in full, in chunks of 0.25 us, until ve and the mirror are within 0.1% of their ranges of rest, and the rest of the window is solved by the equations linearised there. The distance from rest is carried apart from the rest level through that linear part, so the figure is the decayed error itself and not the rounding of two levels near 1 V. Its size follows from the slowest closed-loop time constant (about 170 ns at ss_hot), over the 3 to 3.5 us that are left of the window after the slew. The model holds no slower settling mechanism than its poles and its mirror (dielectric absorption or self-heating, for example), so the figure says nothing of those. The model's settling time is compared with the transistors' at two heights that its fit does not use, 0.5 V (the row) and 0.25 V (small_settle_error_pct), and agrees within 3.9% and 7.2% at every corner (Results). The frame's random steps span 0 to 1 V. Steps much smaller than 0.25 V, which leave the input pair nearly linear, are not compared with the transistors, so for those the figure rests on the linear part of the model.
 
 noise_uvrms is the output noise of the application integrated from 1 Hz to 100 kHz, with en(f) through the noise gain A/(1 + beta A), the feedback resistor through beta A/(1 + beta A), the input resistor and the 1 kohm source through (1 - beta) A/(1 + beta A), and the 1 kohm reference resistor at INP like en. The resistors' thermal noise is taken at the corner's temperature and at the value that the open-loop deck reads. The res_high_po model gives no flicker noise, so none is added for the resistors.
 
 ## Results
 
-The datasheet prints the fitted parameters and the figures at every corner from the last `signoff run signoff/caebuf.toml` (Behavioural model section). That run, on the extracted core, gave:
+The datasheet prints the fitted parameters and the figures at every corner from the last `signoff run signoff/caebuf.toml` (Behavioural model section). That run, on the extracted core with the slew-recovery clamp, gave:
 
-| Corner | Rising step, transistors / model (us) | Falling step, transistors / model (us) | settle_error_pct |
-|---|---|---|---|
-| tt | 1.144 / 1.107 | 0.936 / 0.984 | 5.1 |
-| ss_cold | 1.320 / 1.258 | 1.092 / 1.133 | 4.7 |
-| ss_hot | 1.392 / 1.366 | 1.307 / 1.301 | 1.9 |
-| ff_hot | 1.008 / 0.973 | 0.662 / 0.820 | 23.8 |
-| ff_cold | 0.965 / 0.927 | 0.923 / 0.648 | 29.8 |
+| Corner | Rising step, transistors / model (us) | Falling step, transistors / model (us) | settle_error_pct | small_settle_error_pct |
+|---|---|---|---|---|
+| tt | 1.143 / 1.134 | 1.127 / 1.131 | 0.8 | 2.4 |
+| ss_cold | 1.319 / 1.268 | 1.182 / 1.209 | 3.9 | 7.2 |
+| ss_hot | 1.392 / 1.387 | 1.389 / 1.390 | 0.4 | 1.6 |
+| ff_hot | 1.007 / 1.009 | 1.017 / 1.014 | 0.3 | 2.4 |
+| ff_cold | 0.964 / 0.960 | 0.950 / 0.968 | 1.9 | 4.7 |
 
-The row is met at tt, ss_cold and ss_hot and missed at ff_hot and ff_cold, where the falling step of the transistors is decided by less than a millivolt. The model agrees with the rising step within 4.7% at every corner. frame_error_lsb is 2.3e-9 LSB at ss_hot, the corner of the slowest loop, and 7e-11 LSB or less elsewhere. noise_uvrms is 68.5 to 84.9 uVrms over the corners. The second pole ends on the top of its range at every corner but ff_hot (p2_bound), where the fitted zero stands for the phase of the poles above the fit.
+The row is met at every corner with 3.9% at worst, and the 0.25 V step agrees within 7.2%. The fitted summing-mirror time constant is 8.7 to 23.6 ns. frame_error_lsb is 8.2e-9 LSB at ss_hot, the corner of the slowest loop, and 1.2e-10 LSB or less elsewhere. noise_uvrms is 68.5 to 84.9 uVrms over the corners. The second pole ends on the top of its range at every corner but ff_hot (p2_bound), where the fitted zero stands for the phase of the poles above the fit.
 
-## Why the falling step is hard to predict
+## Slew recovery of the summing branch
 
-The figures of this section come from the circuit before the current-source units, the bottom mirror and the level shift were resized for the offset (Offset and noise, Attempts), at commit 74ce55d. The mechanism is the same in the present circuit.
+In a falling slew the input pair takes M5's current away, so the summing branch (M5, node A, the floating source MFN and MFP, node B and the bottom mirror M9 and M10) runs dry and M8 stops sinking current from VGN. Without a clamp, A fell about 1.1 V from just under T to the level of B, and B fell from about 0.55 V to between 0.3 and 0.45 V. When ve came back, M5's current first recharged A and B, the mirror sank nothing until they were up, and the output went on falling meanwhile. Where the falling step landed, and whether a bump of a fraction of a millivolt stayed inside the 0.5 mV band, then decided its 0.1% settling time. The landing moved with the parasitics and with the step height. Before the clamp, the falling step settled in 0.685 us on the schematic and 0.923 us on the extracted core at ff_cold, and in 0.921 us and 0.662 us at ff_hot (`signoff sim signoff/caebuf.toml step --corner ff_hot,ff_cold --samples 0`, with and without `--schematic`, at commit d22acdf). A model fitted against the 1 V step could not follow that landing, and the row missed ff_hot and ff_cold by up to 29.8% (attempts 1 to 7).
 
-In a falling slew the input pair takes M5's current away, node A and the summing mirror's diode node B fall from about 1.54 V and 0.53 V to 0.3 V, and M8 stops sinking current from VGN. The output then falls with the whole of M6's current on the Miller node and none of the summing branch's. When ve comes back to within about 10 mV, A and B recover within 50 ns, M8 pulls VGN down by 12 to 17 mV, and the output stops. On the extracted core at ff_hot (0.5 V step) the output error falls from 13 mV to 0.3 mV in 75 ns while ve goes from -8.6 mV to 0. What is left is a bump of 0.36 mV that decays in about 0.25 us. It stays inside the 0.5 mV band, so the transistors settle at 0.60 us. On the schematic at the same corner the recovery starts at ve = -18 mV and leaves about 5 mV, the transistors settle at 0.93 us, and the model meets the row with 3.0% (`signoff sim signoff/caebuf.toml model --corner ff_hot --schematic`). The unity-gain frequency and the second pole of the two netlists differ by 4 to 5%. The settling time of the falling step therefore depends on where the recovery lands to within a fraction of a millivolt, which the parasitic capacitance of the drawn core moves, and which the height of the step moves too: the deeper the branch runs dry, the later and harder it recovers. A model whose large-signal parameters come from one step height therefore mispredicts the falling step at the fast corners at another height (attempts 4 and 7 below). The rising step has no such recovery, because the branch that runs dry in it feeds T, which the class-AB loop holds.
+The clamp XMCA in caebuf_classab is an nfet follower from VDD with its gate on T. In the slew it holds A 0.75 to 0.85 V under T, the floating source and the summing mirror keep carrying current, and B stays within 50 mV of its rest level. No recharge of A is left to decide the landing. At rest A sits within 30 mV of T, far below the follower's threshold of about 0.8 V with the body effect, and the clamp is off. The falling step now settles in 0.950 us on the extracted core and 0.874 us on the schematic at ff_cold, and in 1.017 us and 1.009 us at ff_hot. The cost is the falling slew, 7 to 15% slower (the fitted SR- is 1.00 to 1.39 V/us against 1.08 to 1.64 V/us before), because the clamp's current reaches VGN through the mirror. The worst settling time of the specification stays the rising step at ss_hot (1.392 us), and every other row reads as before within 0.1% (`signoff run signoff/caebuf.toml`).
+
+With 10 mismatch samples (`signoff sim signoff/caebuf.toml step`, on the netlist with the clamp in the top cell of a copy of the project) the falling step spread over 0.74 to 1.18 us at ff_cold against 0.84 to 1.03 us without the clamp, and over 0.97 to 1.25 us at tt against 0.68 to 1.05 us. In a slow sample A climbs back from the clamp slowly, because M5's current exceeds the floating source's by little. The mismatch row (10 samples at tt) reads 1.230 us against the 4 us limit.
+
+The rising step has no such recovery, because the branch that runs dry in it feeds T, which the class-AB loop holds.
 
 ## Attempts
 
@@ -95,11 +101,22 @@ On the present circuit, with the corrections of the review (M1 to M4), `signoff 
 | 4 | one 1 V step each way, OUT between 0.4 V and 1.4 V (the bench kept) | 5.1 | 4.7 | 1.9 | 23.8 | 29.8 |
 | 7 | four 0.5 V steps over the two halves of the ADC range, OUT between 0.4, 0.9 and 1.4 V | 9.3 | 3.5 | 3.0 | 8.0 | 3.7 |
 
-Attempt 7 met the row at every corner and is not kept. Its steps have the judged height in the judged circuit, 0.25 V away from the judged levels, and a second review fitted the same model against the judged record itself and found the same parameters within 1.1% and the same figures within 0.4 percentage points (Design review, review of the fixes to the behavioural model, N1). The row then no longer tests the model. The same parameters, run against transistor steps of other heights at the judged levels, missed by up to 40.4% at 0.25 V (ff_cold) and 22.8% at 1 V (ff_hot), so the model of attempt 7 holds at the height it was fitted at and not at the other heights of the frame record (N2). Attempt 4 keeps a model that follows the circuit and a large step of another height, and the row stays unmet at ff_hot and ff_cold with 23.8% and 29.8%.
+Attempt 7 met the row at every corner and is not kept. Its steps have the judged height in the judged circuit, 0.25 V away from the judged levels, and a second review fitted the same model against the judged record itself and found the same parameters within 1.1% and the same figures within 0.4 percentage points (Design review, review of the fixes to the behavioural model, N1). The row then no longer tests the model. The same parameters, run against transistor steps of other heights at the judged levels, missed by up to 40.4% at 0.25 V (ff_cold) and 22.8% at 1 V (ff_hot), so the model of attempt 7 holds at the height it was fitted at and not at the other heights of the frame record (N2). Attempt 4 kept a model that follows the circuit and a large step of another height, and the row stayed unmet at ff_hot and ff_cold with 23.8% and 29.8%.
+
+Attempt 8 changed the circuit instead of the model, because the transistors' falling step itself turned on a sub-millivolt landing (Slew recovery of the summing branch). Each variant below added one device to the top cell of a copy of the project, on the extracted core of commit d22acdf, and ran `signoff sim signoff/caebuf.toml step` and `model` at the five corners with `--samples 0`.
+
+| Variant | Falling step, ff_hot / ff_cold (us) | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| none | 0.662 / 0.923 | 5.1 | 4.7 | 1.9 | 23.8 | 29.8 |
+| cascoded 0.25 uA sources from VBP into both A and T | 0.929 / 0.803 on the schematic | not run | | | | |
+| nfet diode from T to A, W 1 L 0.5 | 1.221 / 1.251 | 7.2 | 2.0 | 4.6 | 7.8 | 6.7 |
+| nfet follower from VDD to A with its gate on T, W 1 L 0.5 | 1.025 / 0.902 | 0.6 | 3.8 | 0.3 | 0.7 | 8.1 |
+
+The sources left A falling to B, because the floating source takes more than 0.25 uA whenever A stands above B, and the schematic's falling step moved by less than 0.12 us at ff_hot and ff_cold. The diode from T met the row, but its current came out of the Miller node and reached VGN again through the mirror, which slowed the falling step by 0.2 to 0.6 us. Its large-signal fit also put the mirror time on its lower bound at four corners, which the bench refuses, so its figures were taken with that check lifted in the copy. The follower from VDD takes its current from the supply. It was kept and drawn in caebuf_classab, and the signoff run of the drawn block gives 0.8, 3.9, 0.4, 0.3 and 1.9% (Results). An lvt follower and one at L 0.15 um gave the same spread of the falling step over 10 mismatch samples at tt and ff_cold within 0.05 us, and were not kept, since they bring no gain for another device type or a short channel.
 
 ## Planted fault
 
-tests/faults/wire_load_on_t_in_picofarads.patch types the estimated wire load on the Miller node T in the top cell as 8p instead of 8f. Its [[fault]] entry in signoff/caebuf.toml names the row spec:model_agreement. With the slip the transistors' 0.5 V step keeps a slow tail, with a time constant near 0.24 us at tt against the model's 0.09 us (Design review, N3), and caebuf/model_bench.py, run at each corner on a copy of the project with the top cell edited, gives 32.6% at tt, 32.4% at ss_cold, 30.1% at ss_hot, 35.1% at ff_hot and 37.2% at ff_cold. signoff counts no catch while the row misses ff_hot and ff_cold without the slip, so the fault stands in signoff/pending. The same slip on VGN (8 pF) missed by 28.3 to 32.8% at four corners, but its large-signal fit failed at ss_cold, which would stop the bench rather than give a figure; on node B it gave 11.3% at tt, inside the limit. Those two were run with the large-step bench of attempt 7.
+tests/faults/wire_load_on_t_in_picofarads.patch types the estimated wire load on the Miller node T in the top cell as 8p instead of 8f. Its [[fault]] entry in signoff/caebuf.toml names the row spec:model_agreement. With the slip the transistors' 0.5 V step keeps a slow tail, with a time constant near 0.24 us at tt against the model's 0.09 us (before the clamp, Design review, N3). In the signoff run of Results the slip moves the row to 35.7% at tt, 33.9% at ss_cold, 32.8% at ss_hot, 37.4% at ff_hot and 40.0% at ff_cold, against 0.3 to 3.9% without it, and signoff counts the catch. Before the clamp the same slip gave 30.1 to 37.2%, but the row missed ff_hot and ff_cold without it, and signoff could count no catch. The same slip on VGN (8 pF) missed by 28.3 to 32.8% at four corners, but its large-signal fit failed at ss_cold, which would stop the bench rather than give a figure. On node B it gave 11.3% at tt, inside the limit. Those two were run before the clamp, with the large-step bench of attempt 7.
 
 Before the resizing for the offset, and with the model fitted against a 1 V step, the slips below were tried by editing the simulated netlist of the model bench at tt. The figure at tt was then 2.0% on the schematic and 4.3% on the extracted core without a slip. They change drawn geometry, and the layout scripts place their wiring for the drawn sizes (a nulling resistor at L 2.4 um leaves its ends open), so none of them was made a patch.
 

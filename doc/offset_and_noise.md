@@ -205,7 +205,7 @@ Every copy of a unit keeps the finger width of its reference: fingers of W 5 for
 
 `signoff sim signoff/caebuf.toml ac step aol iq wake sleep noise --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0 -j 3`, `signoff sim signoff/caebuf.toml offset --corner tt -j 3` (and with `--samples 300`), `signoff sim signoff/caebuf.toml ac --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 30 -j 3`, `signoff sim signoff/caebuf.toml iq --corner tt --samples 30 -j 3` and `signoff sim signoff/caebuf.toml step --corner tt --samples 10 -j 3`. The column before the attempts gives the README's figures of the last `signoff run signoff/caebuf.toml`.
 
-| Row | Limit | Before the attempts | Now |
+| Row | Limit | Before the attempts | After the attempts, before the slew-recovery clamp |
 |---|---|---|---|
 | Unity-gain bandwidth (MHz) | at least 1 | 1.594 (ss_hot) | 1.612 (ss_hot) |
 | Phase margin (deg) | at least 55 | 72.06 (ff_hot) | 69.96 (ff_hot) |

@@ -71,7 +71,7 @@ The idle current is the drain current of the output devices of caebuf_output, re
 
 ## Saturation margins
 
-The margin is |Vds| - |Vdsat| in mV, from [vds] and [vdsat] of each device's inner model, at the application's rest (0.9 V) at each corner, and the least over every corner and all three levels. A negative margin fails. The devices of caebuf_pd are switches and logic, fully on or off in operation, and are listed without a flag.
+The margin is |Vds| - |Vdsat| in mV, from [vds] and [vdsat] of each device's inner model, at the application's rest (0.9 V) at each corner, and the least over every corner and all three levels. A negative margin fails. The devices of caebuf_pd are switches and logic, fully on or off in operation, and are listed without a flag. The slew-recovery clamp XMCA of caebuf_classab is off at rest and conducts only in a falling slew.
 
 | Block | Device | Type | W / L (um) | Least | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|---|---|
@@ -104,6 +104,7 @@ The margin is |Vds| - |Vdsat| in mV, from [vds] and [vdsat] of each device's inn
 | caebuf_classab | XMABN | nfet | 1.5 / 0.5 | 637 | 811 | 644 | 683 | 957 | 918 |
 | caebuf_classab | XMFN | nfet | 0.75 / 0.5 | 622 | 792 | 636 | 658 | 929 | 895 |
 | caebuf_classab | XMFP | pfet | 14 / 0.5 | 640 | 799 | 649 | 660 | 931 | 911 |
+| caebuf_classab | XMCA | nfet | 1 / 0.5 | 245 | 303 | 245 | 257 | 378 | 377 |
 | caebuf_classab | XMD | pfet | 8 / 0.15 | 320 | 549 | 790 | 462 | 320 | 653 |
 | caebuf_classab | XMLS | pfet | 20 / 2 | 56 | 82 | 56 | 94 | 102 | 63 |
 | caebuf_classab | XMLSC | pfet | 16 / 0.5 | 65 | 128 | 102 | 65 | 174 | 210 |
