@@ -350,3 +350,43 @@ The fixes above, the large-step bench of four 0.5 V steps that was then in place
      - Both texts now name the slow tail. The row still misses at every corner with the slip (30.1 to 37.2%), but signoff counts no catch while the row misses without it.
      - tests/faults/wire_load_on_t_in_picofarads.patch; signoff/pending
 
+
+Review of the slew-recovery clamp
+---------------------------------
+
+The clamp XMCA in caebuf_classab and its layout were read by a reviewer who had no part in them, against the specification, the architecture and the clamp's change alone. The review ran the step, ac, aol, iq, wake, sleep and model benches through ``signoff sim`` on the extracted core with and without the change (``--samples 0`` and 10 samples at tt), probed A, T, B, VGN and the clamp's current in copies of the benches' decks, ran a staircase of falling and rising steps from 0.1 to 1.0 V at the five corners, and ran ``signoff run signoff/caebuf_core.toml --only drc,lvs`` in a copy. It did not run the schematic, the offset and noise benches, wake-up at the supply crossings, EN falling while active, a VDD ramp, mismatch away from tt, or the sf and fs crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - Every falling step settles more slowly with the clamp (0.5 V step 0.662 against 1.017 us at ff_hot, 0.936 against 1.127 us at tt; up to 0.38 us slower over the staircase, worst at a 0.25 V fall at ff_hot). The settle row's worst figure at ff_hot moves from 1.008 to 1.017 us, and at ss_hot with VDD at 1.98 V from 1.419 to 1.452 us. The clamp carries 0.6 to 1.0 uA for about 0.7 us at tt.
+     - note
+     - None. The clamp is what brings model agreement from 23.8 and 29.8% at ff_hot and ff_cold to 1.9% at worst. The settle rows keep more than 2.5 us of margin, and the falling slew is 7 to 15% slower, as stated.
+     - rows settle and model_agreement; Behavioural model, Slew recovery of the summing branch
+   * - C2
+     - At ss_cold the clamp does nothing. T rises only to 1.44 V in the slew, and its threshold of about 0.85 V leaves A 8 mV above B, where it falls without the clamp.
+     - low
+     - The device's comment and the model page say that the clamp acts only where T less its threshold stays above B, which it does not at ss, -40 C. model_agreement reads 3.9% there (4.7% without the clamp).
+     - spice/caebuf_classab.spice; Behavioural model, Slew recovery of the summing branch
+   * - C3
+     - The comment gave the clamp's hold as about 0.75 V under T. The probes show 0.81 to 0.84 V in the slew and a threshold of 0.85 to 0.95 V at rest.
+     - low
+     - The comment now gives about 0.8 V.
+     - spice/caebuf_classab.spice
+   * - C4
+     - Small falling steps at ff_cold still land early on the transistors. A 0.1 V fall settles in 0.635 us against the model's 0.812 us, 27.9% (41.8% without the clamp). Every other height and corner of the staircase is within 8.1%.
+     - note
+     - None for the row, which judges the 0.5 V step. Behavioural model, Long records gives the figure as a limit of the frame record.
+     - Behavioural model, Long records
+   * - C5
+     - The worst phase margin of 10 mismatch samples at tt reads 68.2 deg without the clamp and 72.2 deg with it. The inserted device shifts the random draws of the devices after it, so mismatch figures cannot be compared sample by sample across the change. In every sample T - A is between -3.7 and 30.7 mV at rest and the clamp carries at most 2e-17 A.
+     - note
+     - None. The mismatch tables were regenerated and are read as new draws.
+     - doc/mismatch.md

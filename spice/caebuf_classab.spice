@@ -16,12 +16,12 @@ XMFN A VABN B VSS sky130_fd_pr__nfet_01v8 W=0.75 L=0.5 nf=1 ad=0.2175 as=0.2175 
 XMFP B VABP A VDD sky130_fd_pr__pfet_01v8 W=14 L=0.5 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * slew-recovery clamp
-* a follower from VDD with its gate on T: when M5 runs dry in a falling slew it holds A one
-* threshold (about 0.75 V with the body effect) under T instead of letting it fall 1.1 V to B,
+* a follower from VDD with its gate on T. When M5 runs dry in a falling slew it holds A one
+* threshold (about 0.8 V with the body effect) under T instead of letting it fall 1.1 V to B,
 * and keeps the floating source and the summing mirror carrying current, so the branch recovers
-* without a recharge whose charge decides where the falling step lands. At rest A sits 10 to
-* 60 mV under T and the clamp is off by 0.6 V or more. W 1 at L 0.5 passes the floating
-* source's current at a small overdrive and adds under 1 fF to T
+* without a recharge that decides where the falling step lands. It acts only where T less that
+* threshold stays above B, which it does not at ss, -40 C. At rest A sits within 50 mV of T and
+* the clamp is off. W 1 at L 0.5 passes the floating source's current and adds little to T
 XMCA VDD T A VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * level shift

@@ -262,7 +262,7 @@ The cells are shown from left to right as caebuf_rfc, caebuf_classab, caebuf_bia
 - The block benches of caebuf_core run without mismatch.
 - ngspice has no periodic noise analysis, and its devices are silent in transient. The noise row is a small-signal .noise figure of the follower, and the output noise over the ADC band is integrated from the model's fitted density. No noise is simulated in a transient of the transistors.
 - The long records (the frame of settling windows and the noise over the ADC band) run in the model only.
-- The model's settling time is compared with the transistors' at the 0.5 V step of the row and at a 0.25 V step, which the model bench prints. Smaller steps of the frame record are not compared.
+- The model's settling time is compared with the transistors' at the 0.5 V step of the row and at a 0.25 V step, which the model bench prints. A staircase of 0.1 to 1.0 V steps was compared once, in the review of the slew-recovery clamp, and a 0.1 V fall at ff_cold settled 27.9% apart. Steps smaller than 0.1 V are not compared.
 - The EN threshold and the voltage at IREF are not characterised. The benches drive EN from rail to rail with a 10 ns edge through 1 kohm.
 - Wake-up is simulated only with the reference current already running when EN rises.
 
