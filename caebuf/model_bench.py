@@ -81,6 +81,14 @@ def directions(figures):
     return {"rising": named["settle_rise_us"], "falling": named["settle_fall_us"]}
 
 
+def compare(circuit, record):
+    """The model replayed from a transistor step record, and both settling times."""
+    transistors = read_raw(record)
+    model = replay(circuit, transistors)
+    return (model, directions(step_figures(model, STEP_STOP)),
+            directions(step_figures(transistors, STEP_STOP)))
+
+
 def run(folder, header, netlist, temperature):
     openloop = run_deck("openloop", header, netlist, folder)
     vos = needed(openloop, "vos_mv", "openloop") * 1e-3
@@ -110,16 +118,11 @@ def run(folder, header, netlist, temperature):
     buffer = Buffer(a0, p1, p2, zero, slew_rise, slew_fall, offset, white, corner, slope, mirror)
     circuit = Circuit(buffer, application)
 
-    transistors = read_raw(folder / "step.raw")
-    transistor_times = directions(step_figures(transistors, STEP_STOP))
-    model = replay(circuit, transistors)
+    model, model_times, transistor_times = compare(circuit, folder / "step.raw")
     write_raw(folder / "model_step.raw", model.vectors, title="caebuf model, 0.5 V step")
-    model_times = directions(step_figures(model, STEP_STOP))
 
     # the judged step at half its height
-    small = read_raw(folder / "small_step.raw")
-    small_transistor_times = directions(step_figures(small, STEP_STOP))
-    small_model_times = directions(step_figures(replay(circuit, small), STEP_STOP))
+    _, small_model_times, small_transistor_times = compare(circuit, folder / "small_step.raw")
 
     figures = [
         ("a0_db", 20 * math.log10(a0)),

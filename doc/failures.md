@@ -111,3 +111,11 @@ Seen in the first runs of the model bench, `signoff sim signoff/caebuf.toml mode
 ## Open-loop fit with its second pole at 1e16 Hz
 
 Seen in the first `signoff sim signoff/caebuf.toml model --corner tt,ss_cold,ss_hot,ff_hot,ff_cold` on the extracted core: the model bench stopped at ss_cold and ff_cold with "Unexpected istate in LSODA". Fitted up to 5 MHz, the open-loop response took the phase of the poles above its range as a zero in the right half-plane and pushed p2 out to 1e15 to 1e22 Hz, where the equations became too stiff to integrate, and at ss_cold it paired p2 with a zero near 0.6 MHz. The fit now stops at 1.5 times the unity-gain frequency and keeps p2 between that frequency and 40 times the fit's last frequency; the bench prints p2_bound when p2 ends on that bound.
+
+## Wiring of the slew-recovery clamp too close to its neighbours
+
+Seen in `signoff run signoff/caebuf_core.toml --only drc` after the first drawing of XMCA in caebuf_classab: one metal2 spacing error at the clamp's source and two metal3 spacing errors on A's metal3 riser. The via2 that took A onto metal2 sat 0.24 um above the riser's existing stack at the bottom of the nmos row, which leaves a notch under the 0.3 um metal3 spacing, and the metal2 drop onto the source was 0.3 um wide against 0.32 um via pads. A now leaves its riser just under the nmos ring tops, clear of the stacks, and the source drop is as wide as its pads. DRC and LVS are clean.
+
+## Step records without signoff's start-up file
+
+Seen while comparing the model with transistor steps of other heights: a composed step deck run by ngspice directly, outside `signoff`, settled the falling 0.5 V step at ff_cold in 0.893 us, against 0.950 us from the same deck and netlist inside the model bench. signoff gives ngspice a start-up file (SPICE_USERINIT_DIR) that sets `ngbehavior=hsa` for the kit, and the direct run had none. Every figure in the documents comes from runs through `signoff`, and scratch runs set SPICE_USERINIT_DIR to the run's spice folder.

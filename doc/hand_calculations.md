@@ -33,7 +33,7 @@ In a full step the a-half of the driven side collapses its fold node and the b-h
 
 In a falling slew M5 carries nothing, and node A, which is as high-impedance as T, falls until the floating source leaves saturation. Without a clamp it fell to B, about 1.1 V, and B fell 0.1 to 0.25 V below its rest level, where the bottom mirror sinks almost nothing from VGN. At the end of the slew M5's current had to recharge A (mostly the gate-source capacitance of MFP, W 14 um, L 0.5 um, about 40 fF) and B before the mirror sank its rest current again, and the output went on falling meanwhile.
 
-XMCA is an nfet follower from VDD with its gate on T. It supplies A as soon as T - V(A) exceeds its threshold, about 0.8 V with the body effect in the step records at tt, ss_hot, ff_hot and ff_cold. At ss, -40 C, 1.62 V, T rises only to 1.44 V in the slew, which leaves no room above B, and the clamp does not act. There the floating source is still saturated and passes about the branch's rest current, so the mirror keeps sinking that current from VGN through the slew and the recovery, and A's recharge no longer moves the balance at VGN. The clamp's current is taken from the slew current. It is about the branch's 1.3 uA at tt against the 9 uA of the slew, which matches the 7 to 15% lower SR- of the model fits. At rest T - V(A) is under 30 mV, and with its source at 1.3 to 1.6 V the follower's threshold is higher still, so it carries no measurable current. The offset, supply current and phase margin rows move by less than 0.1%.
+XMCA is an nfet follower from VDD with its gate on T. It supplies A as soon as T - V(A) exceeds its threshold, about 0.8 V with the body effect in the step records at tt, ss_hot, ff_hot and ff_cold (benches/step.sp with A and T saved, through `signoff sim` on the extracted core). At ss, -40 C, 1.62 V, T rises only to 1.44 V in the slew, which leaves no room above B, and the clamp does not act. There the floating source is still saturated and passes about the branch's rest current, so the mirror keeps sinking that current from VGN through the slew and the recovery, and A's recharge no longer moves the balance at VGN. The clamp's current is taken from the slew current. It is about the branch's 1.3 uA at tt (schematic operating point) against the 9 uA of the slew (rfc block bench, extracted), which matches the 7 to 15% lower SR- of the model fits on the extracted core. At rest T - V(A) is under 30 mV, and with its source at 1.3 to 1.6 V the follower's threshold is higher still, so it carries no measurable current. The offset, supply current and phase margin rows of the extracted core move by less than 0.1% (`signoff run signoff/caebuf.toml`).
 
 ## Level shift and class-AB loops
 

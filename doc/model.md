@@ -75,7 +75,7 @@ The row is met at every corner with 3.9% at worst, and the 0.25 V step agrees wi
 
 In a falling slew the input pair takes M5's current away, so the summing branch (M5, node A, the floating source MFN and MFP, node B and the bottom mirror M9 and M10) runs dry and M8 stops sinking current from VGN. Without a clamp, A fell about 1.1 V from just under T to the level of B, and B fell from about 0.55 V to between 0.3 and 0.45 V. When ve came back, M5's current first recharged A and B, the mirror sank nothing until they were up, and the output went on falling meanwhile. Where the falling step landed, and whether a bump of a fraction of a millivolt stayed inside the 0.5 mV band, then decided its 0.1% settling time. The landing moved with the parasitics and with the step height. Before the clamp, the falling step settled in 0.685 us on the schematic and 0.923 us on the extracted core at ff_cold, and in 0.921 us and 0.662 us at ff_hot (`signoff sim signoff/caebuf.toml step --corner ff_hot,ff_cold --samples 0`, with and without `--schematic`, at commit d22acdf). A model fitted against the 1 V step could not follow that landing, and the row missed ff_hot and ff_cold by up to 29.8% (attempts 1 to 7).
 
-The clamp XMCA in caebuf_classab is an nfet follower from VDD with its gate on T. In the slew it holds A about 0.8 V under T, the floating source and the summing mirror keep carrying current, and B stays within 50 mV of its rest level. It acts only where T less its threshold stays above B. At ss_cold T rises only to 1.44 V in the slew, A stays 8 mV above B and the clamp does nothing (Design review, C2), and there the row was met without it. No recharge of A is left to decide the landing. At rest A sits within 30 mV of T, far below the follower's threshold of about 0.8 V with the body effect, and the clamp is off. The falling step now settles in 0.950 us on the extracted core and 0.874 us on the schematic at ff_cold, and in 1.017 us and 1.009 us at ff_hot. The cost is the falling slew, 7 to 15% slower (the fitted SR- is 1.00 to 1.39 V/us against 1.08 to 1.64 V/us before), because the clamp's current reaches VGN through the mirror. The worst settling time of the specification stays the rising step at ss_hot (1.392 us), and every other row moves by 1% or less, the most being the power-down current at ff_hot, from 0.492 to 0.497 nA (`signoff run signoff/caebuf.toml`).
+The clamp XMCA in caebuf_classab is an nfet follower from VDD with its gate on T. In the slew it holds A about 0.8 V under T, the floating source and the summing mirror keep carrying current, and B stays within 50 mV of its rest level. It acts only where T less its threshold stays above B. At ss_cold T rises only to 1.44 V in the slew, A stays 8 mV above B and the clamp does nothing (Design review, C2), and there the row was met without it. No recharge of A is left to decide the landing. At rest A sits within 30 mV of T, far below the follower's threshold of about 0.8 V with the body effect, and the clamp is off. The falling step now settles in 0.950 us on the extracted core and 0.874 us on the schematic at ff_cold, and in 1.017 us and 1.009 us at ff_hot (the same commands at commit 1ea3c89). The cost is the falling slew, 7 to 15% slower (the fitted SR- is 1.00 to 1.39 V/us against 1.08 to 1.64 V/us before), because the clamp's current reaches VGN through the mirror. The worst settling time of the specification stays the rising step at ss_hot (1.392 us), and every other row moves by 1% or less, the most being the power-down current at ff_hot, from 0.492 to 0.497 nA (`signoff run signoff/caebuf.toml`).
 
 With 10 mismatch samples (`signoff sim signoff/caebuf.toml step`, on the netlist with the clamp in the top cell of a copy of the project) the falling step spread over 0.74 to 1.18 us at ff_cold against 0.84 to 1.03 us without the clamp, and over 0.97 to 1.25 us at tt against 0.68 to 1.05 us. In a slow sample A climbs back from the clamp slowly, because M5's current exceeds the floating source's by little. The mismatch row (10 samples at tt) reads 1.230 us against the 4 us limit.
 
