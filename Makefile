@@ -59,8 +59,13 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-doc/operating_points.md: tools/operating_points.py caebuf/rawfile.py $(wildcard spice/*.spice) benches/application.spice signoff/caebuf.limits.toml
-	$(PYTHON) tools/operating_points.py --output $@
+OPERATING_POINT_INPUTS = tools/operating_points.py tools/sweeps.py caebuf/rawfile.py $(wildcard spice/*.spice) benches/application.spice signoff/caebuf.limits.toml
+
+doc/operating_points.md: $(OPERATING_POINT_INPUTS)
+	$(PYTHON) tools/operating_points.py --crossings --jobs 4 --output $@
+
+doc/operating_points_fast.md: $(OPERATING_POINT_INPUTS)
+	$(PYTHON) tools/operating_points.py --fast --crossings --jobs 4 --build build/operating_points_fast --output $@
 
 mismatch: layout
 	$(PYTHON) tools/sweeps.py mismatch --output doc/mismatch.md

@@ -1,6 +1,8 @@
 caebuf open-loop gain across the output range, 100 kohm to VDD/2
 .include ../spice/caebuf.spice
 .param vdd=1.8
+* 1 for the fast mode
+.param fast=0
 
 * supplies and reference current
 vdd vdd 0 {vdd}
@@ -10,6 +12,10 @@ iref bias_supply iref 1u
 * enable
 ven en_source 0 {vdd}
 ren en_source en 1k
+
+* mode
+vfast fast_source 0 {fast*vdd}
+rfast fast_source fast 1k
 
 * load to mid-rail, taken as VDD/2 so that it follows the corner
 vmid mid 0 {vdd/2}
@@ -36,7 +42,7 @@ einp inp_drive cm_source servo 0 1
 vtest inp_test inp_drive dc 0 ac 1
 rinp inp_test inp 1k
 
-xdut vdd 0 inp inn out en iref caebuf
+xdut vdd 0 inp inn out en iref fast caebuf
 
 .control
 set num_threads=1

@@ -2,6 +2,8 @@ caebuf power-down supply current, EN low, reference stopped
 .include ../spice/caebuf.spice
 .include application.spice
 .param vdd=1.8
+* 1 for the fast mode
+.param fast=0
 
 * supplies, with the reference current stopped
 vdd vdd 0 {vdd}
@@ -12,6 +14,10 @@ iref bias_supply iref 0
 ven en_source 0 0
 ren en_source en 1k
 
+* mode
+vfast fast_source 0 {fast*vdd}
+rfast fast_source fast 1k
+
 * reference and input at their resting levels
 vref ref_source 0 0.9
 rref ref_source vref 1k
@@ -19,7 +25,7 @@ vsrc vsrc 0 0.9
 rsrc vsrc input 1k
 
 xapp input inn out vref application
-xdut vdd 0 vref inn out en iref caebuf
+xdut vdd 0 vref inn out en iref fast caebuf
 cload out 0 10p
 
 .control

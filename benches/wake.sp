@@ -2,6 +2,8 @@ caebuf wake-up from EN, output moving 0.5 V into 10 pF
 .include ../spice/caebuf.spice
 .include application.spice
 .param vdd=1.8
+* 1 for the fast mode
+.param fast=0
 * OUT level in sleep; the output moves to 1.8 - vstart
 .param vstart=0.65
 
@@ -15,6 +17,10 @@ iref bias_supply iref 1u
 ven en_source 0 pwl(0 0 2u 0 2.01u {vdd})
 ren en_source en 1k
 
+* mode
+vfast fast_source 0 {fast*vdd}
+rfast fast_source fast 1k
+
 * reference and input
 vref ref_source 0 0.9
 rref ref_source vref 1k
@@ -23,7 +29,7 @@ vsrc vsrc 0 {vstart}
 rsrc vsrc input 1k
 
 xapp input inn out vref application
-xdut vdd 0 vref inn out en iref caebuf
+xdut vdd 0 vref inn out en iref fast caebuf
 cload out 0 10p
 
 .control

@@ -423,8 +423,8 @@ The design review of the plan lists, under "Review of the drawn core", six findi
    * - 22
      - The datasheet gives no power-supply rejection, slew rate, output current limit, EN threshold or IREF pin voltage.
      - minor
-     - None in this change. The datasheet's What was not run names each of them, and they come with the characterisation benches of the faster bandwidth setting.
-     - Datasheet, What was not run
+     - Characterisation benches at the five corners in both modes, on the extracted macro: supply rejection from VDD at 1 kHz and 100 kHz (benches/psrr.sp), slew rate both ways on a 1 V step of OUT (benches/slew.sp), the output current limit with OUT held 0.15 V from each rail (benches/ilimit.sp), the EN and FAST thresholds under a 1 ms ramp each way (benches/en_threshold.sp, benches/fast_threshold.sp) and the IREF voltage (benches/iref.sp). The slew rows hold at least 1 V/us and the current rows at least 0.04 mA, limits of the project's own, and the rest print.
+     - datasheet, Characterisation; rows slew_rise, slew_fall, current_source, current_sink
    * - 23
      - The Python around the circuit had grown to about 2,000 lines in tools/.
      - minor
@@ -435,6 +435,41 @@ The design review of the plan lists, under "Review of the drawn core", six findi
      - minor
      - The locked row now carries its three attempts as out_of_reach, and signoff/pending keeps the row with its best figure. ``signoff run signoff/caebuf.toml --release`` passed on the drawn core with the new lock and passes on the drawn macro.
      - locked noise row; signoff/pending
+
+Findings 25 to 28 of the review of the fast mode
+------------------------------------------------
+
+The design review of the plan lists, under "Review of the FAST mode and the macro, before either was built", four findings on the fast mode. Figures marked extracted macro are from ``signoff run signoff/caebuf.toml`` on the flattened extraction of the macro with FAST high, and figures marked schematic are from the operating-point tables of both modes (doc/operating_points.md and doc/operating_points_fast.md), which cover the five corners and the crossings of doc/crossings.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 25
+     - At twice the current the cascode-gate diodes, far denser than their cascodes, would rise two to three times as much as the cascodes' Vgs, and the devices above the cascodes at T, under B and under VGN would lose their margin.
+     - serious
+     - FAST switches XMR5B into XMR5 and XMR7B into XMR7, with XMR4B into the copy XMR4. Full copies of the diodes overcorrected: the cascode gates then held their levels and the PMOS units under the cascodes kept only 16 mV (Design failures). The parts were sized down so that the cascodes' extra Vgs is shared, and the least margins in the fast mode at the five corners are 37 mV (XM6), 39 mV (XMLS), 45 mV (XM5) and 59 mV on the NMOS units (schematic). The 50 mV that the default mode keeps is not reached on the PMOS side, because VDD - V(T) is held by the class-AB loop, and signoff/pending lists it. The open-loop gain in the fast mode is 85.3 dB or more (extracted macro).
+     - row fast_aol; Operating points, fast mode; signoff/pending, saturation_margins
+   * - 26
+     - The replica chains run out of room in the fast mode. VDD - V(VABN) and V(VABP) both move the wrong way at twice the current.
+     - serious
+     - VDD - V(VABN) is a window of the operating-point tables beside V(VABP), in both modes at the five corners and the crossings. V(VABP) holds at 0.111 V or more in the fast mode (ff, 1.62 V, -40 C) and 0.141 V in the default mode. VDD - V(VABN) holds in the default mode (0.114 V or more, at fs, 1.62 V, -40 C), and misses in the fast mode at 0.088 V at ss_cold and 0.064 V at fs, 1.62 V, -40 C, where XMAN is 9 mV into triode (schematic). Not fixed, because the replica stack lies in caebuf_classab, which the mode leaves as drawn. XMAN in triode lowers the output idle current a little, and every fast row holds at the five corners.
+     - Operating points, Headroom, in both modes; signoff/pending, fast_headroom
+   * - 27
+     - The nulling resistors and Miller capacitors do not scale, so the compensation zero falls toward the closed-loop pole while fu and the output pole double, and the fast step lands late.
+     - serious
+     - It did: 0.84 us at ss_hot with the whole resistor (schematic), over the 0.8 us of the fast settling row. Each nulling resistor is two halves of L 12 um, and in the fast mode a switch shorts the second half (Hand calculations, Fast mode). The fast step settles in 0.692 us or less at the five corners, with 68.3 degrees of phase margin or more (extracted macro).
+     - rows fast_settle, fast_pm, fast_pm_mismatch
+   * - 28
+     - Tripling the bias by splitting the reference into three parts would redraw caebuf_rfc and caebuf_classab after they were signed off.
+     - serious
+     - The bias doubles. XMR1 is drawn as its two fingers XMR1A and XMR1B, and FAST switches the gate of XMR1B from VBN to VSS. layout/caebuf_rfc.tcl and layout/caebuf_classab.tcl are unchanged, and caebuf_output gained only its resistor switches.
+     - ``git diff`` of layout/caebuf_rfc.tcl and layout/caebuf_classab.tcl; rows bias_sink_fast and bias_source_fast of signoff/caebuf_core.toml
 
 Review of the drawn macro and the two-phase wake-up
 ---------------------------------------------------
@@ -480,3 +515,48 @@ The change that draws caebuf_pd and the macro, releases the class-AB clamps only
      - low
      - No change. Every row is simulated on the macro's extraction, so a slip in a schematic netlist changes no simulated figure and can only be caught by LVS. The two circuit faults are slips in the drawn circuit that move rows, the missing Miller plates (row pm) and the open clamp drain (row model_agreement), and the two layout faults are wiring slips caught by LVS (the recycling diode's drain in caebuf_rfc and the open VBP in the top cell).
      - faults of signoff/caebuf.toml, signoff/caebuf_core.toml and signoff/caebuf_macro.toml
+
+Review of the fast mode
+-----------------------
+
+The change that adds the FAST pin (the switched reference finger and cascode-gate parts in caebuf_bias, the switched halves of the nulling resistors in caebuf_output, the pin in the top cell, the fast rows, the mode-change bench, the characterisation benches and the planted fault) was read by a reviewer who had no part in it, with only the specification and the change. The review ran ``signoff sim signoff/caebuf.toml`` on the extracted macro and on the schematic at the five corners (the fast rows, the mode bench, and the default rows against the schematic of the change before), ``signoff run --only drc,lvs`` on the block and macro configurations, the planted fault in a copy, and scratch decks built from the sign-off decks for slow and fast FAST edges while OUT holds a level, in sleep, during a step and during wake-up, and for the switches' levels and on-resistance. It did not run the mismatch rows, the characterisation benches other than the FAST threshold, the model, offset and noise benches, the block benches with FAST high, the antenna check or the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - A slow edge on FAST shorted the bias nets. Each switched gate has a pass switch and a shunt switch, one driven from FASTB and one from FASTI, and while the first inverter of the mode buffer passed its threshold both were half on, from VBN to VSS, VBNC to VSS and VBPC to VDD. With OUT holding 1.15 V at ff_hot, OUT moved 19 mV for a 10 ns edge, 94 mV for 10 us, 216 mV for 100 us and 259 mV for 1 ms, where VBN fell to 32 mV (scratch decks on the extracted macro). The FAST threshold bench, which ramps FAST over 1 ms, read only IREF and passed.
+     - serious
+     - The first stage of the mode buffer in caebuf_bias and in caebuf_output is a Schmitt trigger, so FASTB turns over in 2 to 21 ns on a 1 ms ramp at every corner (a scratch deck of the buffer alone, schematic). The mode bench runs FAST with 10 us edges as well, where OUT moves 16.7 to 18.2 mV at tt, ff_hot and ss_cold (schematic), and a 1 ms edge at ff_hot moves it 17.9 mV (a scratch copy of the mode deck, schematic). The comment on the switches is corrected (Design failures, Bias shorted by a slow edge on FAST).
+     - row fast_mode_slow_excursion (40 mV, own); row fast_mode_change
+   * - F2
+     - XMSZN, the switch across the second half of the VGN branch's nulling resistor, has only 0.93 V of gate drive at ss_cold in the fast mode (VGN at 0.69 V, with the body effect) and measures 2.54 kohm, not the 0.4 kohm of its comment. The half it shorts still reads about 1.7 kohm, and the branch about 7.2 kohm.
+     - low
+     - The comment no longer states a resistance. The switch is not widened, because the rows it serves hold at ss_cold with it (fast phase margin 88.7 degrees, fast settling 0.68 us, extracted macro), and the branch from T, whose pfet switch measures 0.3 to 0.7 kohm, is shorted as intended.
+     - rows fast_pm, fast_settle at ss_cold
+   * - F3
+     - XMAN, the source of the VABN replica stack, keeps 88 mV across it against a vdsat of 73 mV at ss_cold in the fast mode. Its output conductance rises 17 times (gm/gds 8.8 against 91 in the default mode) and it carries 1.926 uA rather than 2 uA, and the output idle current is 25.0 uA, 1.8 times the default mode's.
+     - low
+     - None in this change. It is finding 26 seen from the device, and the fix lies in the stack of caebuf_classab. signoff/pending lists it with the window.
+     - signoff/pending, fast_headroom; Operating points, fast mode
+   * - N1
+     - The mode buffers are not gated by EN. With EN low and FAST held at its threshold, the macro drew up to 34 uA at ff_hot (1 ms ramp, inverter buffers). With FAST at either rail the sleep current is 0.56 nA.
+     - note
+     - The Schmitt triggers of F1 cut the shoot-through to a few uA. The datasheet states that FAST must be driven to a rail.
+     - row fast_sleep; Datasheet, Fast mode
+   * - N2
+     - The planted fault, the pass switch of XMR1B driven from the shunt's phase, is a plausible slip and is caught for the right reason: the bias dies with FAST high, and LVS of the block fails on its fastb and fasti nets. In the default mode the floating gate of XMR1B settles low and the macro draws 53.6 uA, so the iq row fails too.
+     - note
+     - None.
+     - fault fast_switch_wrong_phase of signoff/caebuf.toml
+   * - N3
+     - The 0.1 V rising wake-up overshoots more in the fast mode: 192 mV at ss_cold against 152 mV in the default mode.
+     - note
+     - None. It is review D2 of the drawn macro in the fast mode, and the stretch rows print the default mode only.
+     - Review of the drawn macro, D2

@@ -218,6 +218,13 @@ via $bx+2.3 $by+14.06 1 2
 path m2 0.32 0 $by+14.06 $bx+2.3 $by+14.06
 rect m3 $ox+12.8 0 $ox+15.8 $oy+25.2
 
+# fast, down onto caebuf_bias and along the top edge to caebuf_output
+set fast [expr {$height - 0.5}]
+path m2 0.3 $ox+9.94 $oy+60.5 $ox+9.94 $fast
+via $ox+9.94 $fast 2 3
+path m3 0.3 $bx+29.45 $fast $ox+9.94 $fast
+via $bx+29.45 $fast 2 3
+
 # ports in the schematic's order
 pin VDD m4 $rx+8.5 $height-0.6 $rx+9.5 $height inout power
 pin VSS m2 44 0 50 1 inout ground
@@ -226,6 +233,7 @@ pin INN m2 35.85 0 36.15 0.6 input signal
 pin OUT m3 $ox+12.8 0 $ox+15.8 0.6 output signal
 pin EN m2 $px+22.0 $height-0.6 $px+22.3 $height input signal
 pin IREF m2 0 $by+13.9 0.6 $by+14.22 input signal
+pin FAST m2 $bx+29.3 $height-0.6 $bx+29.6 $height input signal
 rect via1 44.1 0.1 49.9 0.9
 
 select top cell

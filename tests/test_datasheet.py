@@ -2,8 +2,9 @@ import json
 
 import pytest
 
-from tools.datasheet import (DatasheetError, characteristics, model_table, pin_table, read_lef,
-                             read_pending, read_report, replace_blocks)
+from tools.datasheet import (CHARACTERISATION, DatasheetError, characterisation_table,
+                             characteristics, model_table, pin_table, read_lef, read_pending,
+                             read_report, replace_blocks)
 from tools.datasheet import judge
 
 ROW = {"name": "pm", "about": "Phase margin", "figure": "ac.pm_deg", "min": 55, "unit": "deg"}
@@ -126,3 +127,44 @@ def test_pin_inside_the_outline_fails(tmp_path):
     path.write_text(LEF.replace("RECT 1.350 0.000 1.650 16.690", "RECT 1.350 2.000 1.650 16.690"))
     with pytest.raises(DatasheetError, match="does not reach"):
         pin_table(read_lef(path))
+
+
+def characterisation_run(tmp_path, figures):
+    lines = ["row,where,value,unit,netlist"]
+    for name, _ in CHARACTERISATION:
+        for where, value in figures[name].items():
+            lines.append(f"{name},{where},{value},V,schematic")
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    config = {"spec": [{"name": name, "about": name, "unit": "V"} for name, _ in CHARACTERISATION]}
+    next(row for row in config["spec"] if row["name"] == "slew_rise")["min"] = 0.5
+    return config, tmp_path
+
+
+@pytest.mark.parametrize("values", [(0.6, 0.9), (0.9, 0.6)])
+def test_characterisation_takes_the_worst_corner_of_each_mode(tmp_path, values):
+    tt, ss_hot = values
+    figures = {"slew_rise": {"tt fast=0": tt, "ss_hot fast=0": ss_hot,
+                             "tt fast=1.0": 2 * tt, "ss_hot fast=1.0": 2 * ss_hot},
+               "en_rise": {"tt fast=0": tt, "ss_hot fast=0": ss_hot,
+                           "tt fast=1": tt, "ss_hot fast=1": ss_hot}}
+    for name, _ in CHARACTERISATION:
+        figures.setdefault(name, {"tt fast=0": 1.0, "ss_hot fast=0": 1.0,
+                                  "tt fast=1": 1.0, "ss_hot fast=1": 1.0})
+    text = characterisation_table(*characterisation_run(tmp_path, figures), ["tt", "ss_hot"])
+    low = "tt" if tt < ss_hot else "ss_hot"
+    high = "ss_hot" if low == "tt" else "tt"
+    assert f"| slew_rise | at least 0.5 (own) | V | 0.6000 | {low} | 1.200 | {low} | schematic |" in text
+    assert f"| en_rise | none | V | 0.9000 | {high} | 0.9000 | {high} | schematic |" in text
+
+
+def test_characterisation_without_a_mode_fails(tmp_path):
+    figures = {name: {"tt fast=0": 1.0} for name, _ in CHARACTERISATION}
+    with pytest.raises(DatasheetError, match="no figure at tt with fast=1"):
+        characterisation_table(*characterisation_run(tmp_path, figures), ["tt"])
+
+
+def test_characterisation_label_without_a_mode_fails(tmp_path):
+    figures = {name: {"tt": 1.0, "tt fast=1": 1.0} for name, _ in CHARACTERISATION}
+    with pytest.raises(DatasheetError, match="does not name a corner and a mode"):
+        characterisation_table(*characterisation_run(tmp_path, figures), ["tt"])

@@ -155,3 +155,69 @@ def test_wake_fails(tmp_path, enable_high, out_moves):
 
 def test_early_end_fails(ngspice_runs):
     assert failed(*measure("wake", ngspice_runs / "rc_wake.raw", "--tstop", 9e-6))
+
+
+# OUT holds 1.15 V, steps 3 mV up in the fast mode, and decays from a 20 mV bump after FAST
+# rises and a 10 mV dip after it falls, each with a 0.2 us time constant
+def mode_record(path, edges=((5e-6, 1.8), (15e-6, 0.0)), shift=3e-3, t_stop=25e-6, tau=0.2e-6):
+    time = np.linspace(0, t_stop, 25001)
+    fast = np.zeros_like(time)
+    out = np.full_like(time, 1.15)
+    for (t_edge, level), bump in zip(edges, (0.02, -0.01, 0.02)):
+        fast = np.where(time < t_edge, fast, np.interp(time, [t_edge, t_edge + 10e-9], [1.8 - level, level]))
+        after = time >= t_edge
+        held = 1.15 + (shift if level > 0 else 0.0)
+        out[after] = held + bump * np.exp(-(time[after] - t_edge) / tau)
+    write_raw(path, {"time": time, "v(out)": out, "v(fast)": fast})
+    return path
+
+
+def test_mode_synthetic(tmp_path):
+    result, figures = measure("mode", mode_record(tmp_path / "mode.raw"), "--tstop", 25e-6)
+    assert result.returncode == 0, result.stderr
+    assert list(figures) == ["mode_rise_settle_us", "mode_fall_settle_us", "mode_settle_us",
+                             "excursion_mv", "shift_mv"]
+    assert figures["mode_rise_settle_us"] == pytest.approx(0.2 * math.log(20 / 0.5), rel=0.01)
+    assert figures["mode_fall_settle_us"] == pytest.approx(0.2 * math.log(10 / 0.5), rel=0.01)
+    assert figures["mode_settle_us"] == figures["mode_rise_settle_us"]
+    assert figures["excursion_mv"] == pytest.approx(23, rel=0.01)
+    assert figures["shift_mv"] == pytest.approx(3, rel=0.01)
+
+
+def test_mode_shift_sign(tmp_path):
+    result, figures = measure("mode", mode_record(tmp_path / "mode.raw", shift=-3e-3), "--tstop", 25e-6)
+    assert result.returncode == 0, result.stderr
+    assert figures["shift_mv"] == pytest.approx(-3, rel=0.01)
+
+
+@pytest.mark.parametrize("edges, tau", [
+    (((5e-6, 1.8),), 0.2e-6),
+    (((5e-6, 0.0), (15e-6, 1.8)), 0.2e-6),
+    (((5e-6, 1.8), (15e-6, 0.0), (20e-6, 1.8)), 0.2e-6),
+    (((5e-6, 1.8), (15e-6, 0.0)), 4e-6),
+], ids=["one_edge", "falls_first", "three_edges", "still_moving"])
+def test_mode_fails(tmp_path, edges, tau):
+    path = mode_record(tmp_path / "mode.raw", edges=edges, tau=tau)
+    assert failed(*measure("mode", path, "--tstop", 25e-6))
+
+
+# FAST ramps over 4 us, and OUT answers when the ramp is 70% through, after its middle; the
+# levels before each edge must be taken before the ramp starts
+def test_mode_slow_edges(tmp_path):
+    ramp, tau, t_stop = 4e-6, 0.2e-6, 40e-6
+    time = np.linspace(0, t_stop, 40001)
+    fast = np.interp(time, [0, 5e-6, 5e-6 + ramp, 20e-6, 20e-6 + ramp], [0, 0, 1.8, 1.8, 0])
+    out = np.full_like(time, 1.15)
+    for t_start, held, bump in ((5e-6, 1.153, 0.02), (20e-6, 1.15, -0.01)):
+        answer = t_start + 0.7 * ramp
+        after = time >= answer
+        out[time >= t_start] = 1.153 if held == 1.15 else 1.15
+        out[after] = held + bump * np.exp(-(time[after] - answer) / tau)
+    path = tmp_path / "mode.raw"
+    write_raw(path, {"time": time, "v(out)": out, "v(fast)": fast})
+    result, figures = measure("mode", path, "--tstop", t_stop)
+    assert result.returncode == 0, result.stderr
+    assert figures["mode_rise_settle_us"] == pytest.approx(0.2 * 4 + 0.2 * math.log(20 / 0.5), rel=0.01)
+    assert figures["mode_fall_settle_us"] == pytest.approx(0.2 * 4 + 0.2 * math.log(10 / 0.5), rel=0.01)
+    assert figures["excursion_mv"] == pytest.approx(23, rel=0.01)
+    assert figures["shift_mv"] == pytest.approx(3, rel=0.01)

@@ -7,6 +7,7 @@ import re
 import sys
 import tomllib
 from datetime import datetime, timezone
+from functools import cache
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -52,6 +53,21 @@ MODEL_PARAMETERS = (
     ("frame_error_lsb", "Worst frame settling error, 10-bit LSB", "LSB"),
     ("noise_uvrms", "Output noise over the ADC band", "uVrms"),
 )
+# the project's own rows of the characterisation table, each with the end of its range that is worst
+CHARACTERISATION = (
+    ("psrr_1k", "min"),
+    ("psrr_100k", "min"),
+    ("slew_rise", "min"),
+    ("slew_fall", "min"),
+    ("current_source", "min"),
+    ("current_sink", "min"),
+    ("en_rise", "max"),
+    ("en_fall", "min"),
+    ("fast_rise", "max"),
+    ("fast_fall", "min"),
+    ("iref_voltage", "max"),
+)
+MODE_LABEL = re.compile(r"(\w+) fast=([01])(?:\.0)?")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -74,9 +90,12 @@ def table(header, rows):
 # rows
 
 def read_rows(root):
-    """The locked rows of the specification, then the project's own rows of the same run."""
+    """The locked rows of the specification, then the project's own rows of the same run.
+
+    The characterisation rows are left out, since they have a table of their own."""
     rows = tomllib.loads((root / LIMITS).read_text()).get("spec", [])
-    own = tomllib.loads((root / CONFIG).read_text()).get("spec", [])
+    own = [row for row in tomllib.loads((root / CONFIG).read_text()).get("spec", [])
+           if row["name"] not in dict(CHARACTERISATION)]
     return rows + [dict(row, own=True) for row in own]
 
 
@@ -299,6 +318,47 @@ def corner_table(rows, figures, corners, report):
             f"model fitted at each corner.\n\n" + table(("Row", "Unit", *corners), lines))
 
 
+def by_mode(name, found, corners):
+    """Figures of a row as {mode: {corner: (value, source)}}, from labels such as 'tt fast=1'."""
+    modes = {0: {}, 1: {}}
+    for where, figure in found.items():
+        match = MODE_LABEL.fullmatch(where)
+        if not match:
+            raise DatasheetError(f"row {name}: {where!r} does not name a corner and a mode")
+        modes[int(match.group(2))][match.group(1)] = figure
+    for mode, figures in modes.items():
+        missing = [corner for corner in corners if corner not in figures]
+        if missing:
+            raise DatasheetError(f"row {name} has no figure at {', '.join(missing)} with fast={mode}")
+    return modes
+
+
+def characterisation_table(config, run, corners):
+    rows = {row["name"]: dict(row, own=True) for row in config.get("spec", [])}
+    figures = read_figures(run)
+    stamp = datetime.fromtimestamp((run / "spec" / "values.csv").stat().st_mtime, timezone.utc)
+    lines = []
+    for name, sense in CHARACTERISATION:
+        if name not in rows:
+            raise DatasheetError(f"{CONFIG} has no row {name}")
+        cells = []
+        sources = set()
+        for figures_of_mode in by_mode(name, figures.get(name, {}), corners).values():
+            where, value = worst({corner: figures_of_mode[corner][0] for corner in corners}, sense)
+            cells += [number(value), where]
+            sources |= {source for _, source in figures_of_mode.values()}
+        lines.append((rows[name]["about"], limit_text(rows[name]), rows[name]["unit"], *cells,
+                      ", ".join(sorted(sources))))
+
+    return (f"Worst figure of each row over the five corners in either mode, from "
+            f"{MODELS_COMMAND} of {stamp:%Y-%m-%d %H:%M UTC}, {netlist_sentence(run)}. "
+            f"The worst is the lowest rejection, slew rate, current limit and falling threshold, "
+            f"and the highest rising threshold and IREF voltage. The mode of a FAST row is the "
+            f"one that its ramp starts from.\n\n"
+            + table(("Row", "Limit", "Unit", "Default mode", "Where", "Fast mode", "Where", "Source"),
+                    lines))
+
+
 def model_table(run, corners, report):
     logs = {corner: read_model_log(run / "spec" / "model" / corner / "command.log")
             for corner in corners}
@@ -328,7 +388,10 @@ def block_table(config, figures, report, command, what):
     corners = corner_names(config)
     lines = []
     for row in config.get("spec", []):
-        found = figures.get(row["name"], {})
+        # a row at one setting of a parameter (fast = 1) is labelled "tt fast=1"
+        found = {where.split()[0]: value for where, value in figures.get(row["name"], {}).items()}
+        if len(found) != len(figures.get(row["name"], {})):
+            raise DatasheetError(f"row {row['name']} of {command} has more than one figure a corner")
         missing = [corner for corner in corners if corner not in found]
         if missing:
             raise DatasheetError(f"row {row['name']} of {command} has no figure at "
@@ -460,39 +523,51 @@ def replace_blocks(text, blocks, path):
     return text
 
 
-def build(root):
+def build(root, only=None):
     limits = tomllib.loads((root / LIMITS).read_text())
-    core = tomllib.loads((root / CORE_CONFIG).read_text())
-    macro = tomllib.loads((root / MACRO_CONFIG).read_text())
-    pending = read_pending(root / PENDING)
+    corners = corner_names(limits)
     models_run = root / MODELS_RUN
     core_run = root / CORE_RUN
     macro_run = root / MACRO_RUN
 
-    report = read_report(models_run, "caebuf")
-    report["netlists"] = netlist_sentence(models_run)
-    core_report = read_report(core_run, "caebuf_core")
-    macro_report = read_report(macro_run, "caebuf_macro")
-    lef = read_lef(root / LEF)
-    rows = read_rows(root)
-    figures = read_figures(models_run)
-    corners = corner_names(limits)
+    # inputs are read when a block first needs them, so that one block can be rewritten alone
+    @cache
+    def models():
+        report = read_report(models_run, "caebuf")
+        report["netlists"] = netlist_sentence(models_run)
+        return read_rows(root), read_figures(models_run), report
 
-    return {
-        "corner definitions": corner_definitions(limits),
-        "characteristics": characteristics(rows, figures, report, pending),
-        "corners": corner_table(rows, figures, corners, report),
-        "model": model_table(models_run, corners, report),
-        "blocks": block_table(core, read_figures(core_run), core_report, CORE_COMMAND,
-                              "each drawn block simulated alone, loaded by its next stage"),
-        "macro rows": block_table(macro, read_figures(macro_run), macro_report, MACRO_COMMAND,
-                                  "the macro simulated alone"),
-        "area": area_table(macro, macro_report, lef, read_antenna(root / ANTENNA_LOG)),
-        "pins": pin_table(lef),
-        "mismatch": copied(root / MISMATCH, "Mismatch over corners", 1),
-        "crossings": crossings_block(root / CROSSINGS),
-        "pending": pending_table(pending),
+    @cache
+    def macro():
+        return (tomllib.loads((root / MACRO_CONFIG).read_text()),
+                read_report(macro_run, "caebuf_macro"), read_lef(root / LEF))
+
+    def pending():
+        return read_pending(root / PENDING)
+
+    makers = {
+        "corner definitions": lambda: corner_definitions(limits),
+        "characteristics": lambda: characteristics(*models(), pending()),
+        "corners": lambda: corner_table(*models()[:2], corners, models()[2]),
+        "characterisation": lambda: characterisation_table(
+            tomllib.loads((root / CONFIG).read_text()), models_run, corners),
+        "model": lambda: model_table(models_run, corners, models()[2]),
+        "blocks": lambda: block_table(tomllib.loads((root / CORE_CONFIG).read_text()),
+                                      read_figures(core_run), read_report(core_run, "caebuf_core"),
+                                      CORE_COMMAND,
+                                      "each drawn block simulated alone, loaded by its next stage"),
+        "macro rows": lambda: block_table(macro()[0], read_figures(macro_run), macro()[1],
+                                          MACRO_COMMAND, "the macro simulated alone"),
+        "area": lambda: area_table(*macro(), read_antenna(root / ANTENNA_LOG)),
+        "pins": lambda: pin_table(macro()[2]),
+        "mismatch": lambda: copied(root / MISMATCH, "Mismatch over corners", 1),
+        "crossings": lambda: crossings_block(root / CROSSINGS),
+        "pending": lambda: pending_table(pending()),
     }
+    unknown = sorted(set(only or ()) - set(makers))
+    if unknown:
+        raise DatasheetError(f"no block named {', '.join(unknown)}")
+    return {name: make() for name, make in makers.items() if not only or name in only}
 
 
 def readme_block(rows, figures, report):
@@ -512,12 +587,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="tools/datasheet.py")
     parser.add_argument("--output", type=Path, default=ROOT / "doc" / "datasheet.md")
     parser.add_argument("--readme", type=Path, default=ROOT / "README.md")
+    parser.add_argument("--only", nargs="+", metavar="BLOCK",
+                        help="rewrite these blocks of the datasheet and leave the README")
     options = parser.parse_args(argv)
 
     # every table is built before a file is touched, so a failure leaves both as they were
     try:
-        blocks = build(ROOT)
+        blocks = build(ROOT, options.only)
         text = replace_blocks(options.output.read_text(), blocks, options.output)
+        if options.only:
+            options.output.write_text(text)
+            return 0
         report = read_report(ROOT / MODELS_RUN, "caebuf")
         report["netlists"] = netlist_sentence(ROOT / MODELS_RUN)
         results = readme_block(read_rows(ROOT), read_figures(ROOT / MODELS_RUN), report)

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from caebuf.rawfile import RawFileError, read_raw  # noqa: E402
+from tools.sweeps import CROSSINGS  # noqa: E402
 
 COMMON_MODES = (0.65, 0.9, 1.15)
 STEP_LEVELS = (0.65, 1.15)
@@ -29,10 +30,15 @@ TOP = "caebuf"
 INPUT_BLOCK = "caebuf_rfc"
 OUTPUT_BLOCK = "caebuf_output"
 SWITCH_BLOCK = "caebuf_pd"
+# the mode buffers and switches of caebuf_bias and caebuf_output
+SWITCH_PREFIXES = ("xms", "xmf")
+# a device under this drain current is off, as the parts switched in by FAST are in the default mode
+OFF_CURRENT = 1e-9
 
 HEADROOM_LIMITS = {
     "vdd_t": ("VDD - V(T)", 0.2),
     "vabp": ("V(VABP)", 0.1),
+    "vdd_vabn": ("VDD - V(VABN)", 0.1),
     "t_vgn": ("V(T) - V(VGN)", 0.15),
     "m1b": ("V(P1) - V(S), M1b", 0.1),
     "m2b": ("V(P2) - V(S), M2b", 0.1),
@@ -200,7 +206,8 @@ def find_instance(subcircuits, block, name):
 
 
 class Design:
-    def __init__(self, root):
+    def __init__(self, root, fast=False):
+        self.fast = fast
         self.subcircuits, self.files = read_subcircuits(root / "spice")
         if TOP not in self.subcircuits:
             raise OperatingPointError(f"{root / 'spice'}: no subcircuit {TOP}")
@@ -212,7 +219,7 @@ class Design:
             raise OperatingPointError(f"{self.application} is missing")
 
         top_nets = {node for item in self.subcircuits[TOP]["instances"] for node in item["nodes"]}
-        for net in ("t", "vgn", "vabp"):
+        for net in ("t", "vgn", "vabp", "vabn"):
             if net not in top_nets:
                 raise OperatingPointError(f"{TOP} has no net {net.upper()}")
 
@@ -225,6 +232,7 @@ class Design:
         self.nodes = {
             "out": "v(out)", "inn": "v(inn)",
             "t": "v(xdut.t)", "vgn": "v(xdut.vgn)", "vabp": "v(xdut.vabp)",
+            "vabn": "v(xdut.vabn)",
             "p1": f"v(xdut.{rfc}.{half_1[0]})", "p2": f"v(xdut.{rfc}.{half_2[0]})",
             "s": f"v(xdut.{rfc}.{half_1[2]})",
         }
@@ -234,6 +242,8 @@ class Design:
         paths = {device.path for device in self.devices}
         if not set(self.floating) <= paths:
             raise OperatingPointError(f"{FLOATING_BLOCK} has no XMFP and XMFN")
+        self.step_devices = [device for device in self.devices if device.block == INPUT_BLOCK
+                             and device.path.split(".")[-1] in ("xm1b", "xm2b")]
         self.output_devices = [device for device in self.devices if device.block == OUTPUT_BLOCK]
         if not {device.kind for device in self.output_devices} == {"nfet", "pfet"}:
             raise OperatingPointError(f"{OUTPUT_BLOCK} needs both an nfet and a pfet")
@@ -251,6 +261,7 @@ class Design:
             "iref bias_supply iref 1u",
             "ven en_source 0 {vdd}",
             "ren en_source en 1k",
+            "vfast fast 0 " + ("{vdd}" if self.fast else "0"),
         ]
         if step:
             # the first instant of a step: OUT has not moved yet, so INN sits at the input
@@ -271,7 +282,7 @@ class Design:
                 "xapp input inn out vref application",
             ]
         lines += [
-            "xdut vdd 0 vref inn out en iref caebuf",
+            "xdut vdd 0 vref inn out en iref fast caebuf",
             "cload out 0 10p",
             "",
             ".control",
@@ -354,6 +365,7 @@ def headroom(values, vdd, floating):
         "float_p": pmos / (pmos + nmos),
         "vdd_t": vdd - values["t"],
         "vabp": values["vabp"],
+        "vdd_vabn": vdd - values["vabn"],
         "t_vgn": values["t"] - values["vgn"],
         "m1b": values["p1"] - values["s"],
         "m2b": values["p2"] - values["s"],
@@ -384,6 +396,10 @@ def condition_row(key, level, points, corners, failures, where, floating):
     return f"| {level:g} | {label} | {limit:g} | " + " | ".join(cells) + " |"
 
 
+def is_switch(device):
+    return device.block == SWITCH_BLOCK or device.path.split(".")[-1].startswith(SWITCH_PREFIXES)
+
+
 def device_name(device):
     return device.path.split(".", 2)[-1].upper()
 
@@ -406,20 +422,26 @@ def ngspice_version():
     return match.group(1)
 
 
-def report(design, corners, results, version):
+def report(design, corners, results, version, crossings=False):
     names = [corner.name for corner in corners]
     failures = []
     out = []
 
+    target = "doc/operating_points_fast.md" if design.fast else "doc/operating_points.md"
+    where = "the five corners of signoff/caebuf.limits.toml"
+    if crossings:
+        where += " and the crossings of tools/sweeps.py"
     out.append(
-        "Written by tools/operating_points.py through `make doc/operating_points.md`. The figures "
+        f"Written by tools/operating_points.py through `make {target}`. The figures "
         f"are from the schematic: ngspice {version} ran the caebuf top cell, with no wiring "
-        "between its blocks, in the application circuit at the five corners of "
-        "signoff/caebuf.limits.toml, "
+        f"between its blocks, in the application circuit at {where}, "
         f"and each figure is the final value of a {STOP_TIME * 1e6:g} us transient that has "
         "reached a steady state.")
     out.append("")
-    out.append("# Operating points")
+    out.append("# Operating points, " + ("fast mode" if design.fast else "default mode"))
+    out.append("")
+    out.append("FAST is " + ("at VDD, so every bias current runs at 2 uA per unit." if design.fast
+                             else "at VSS, so every bias current runs at 1 uA per unit."))
     out.append("")
     out.append(
         "The macro is simulated in its application, an inverting gain of -1 with two 100 kohm "
@@ -449,12 +471,28 @@ def report(design, corners, results, version):
 
     # input stage at the first instant of a step
     step_rows = []
+    step_margins = []
     for level in STEP_LEVELS:
         points = {corner.name: results[corner.name][("step", level)] for corner in corners}
         where = f"INN at {level:g} V with INP at {APPLICATION_LEVEL:g} V"
         step_rows += [condition_row(key, level, points, corners, failures, where,
                                     design.floating)
                       for key in ("m1b", "m2b")]
+        for device in design.step_devices:
+            cells = []
+            for corner in corners:
+                point = points[corner.name][device.path]
+                if point["id"] < OFF_CURRENT:
+                    cells.append("off")
+                    continue
+                margin = point["vds"] - point["vdsat"]
+                step_margins.append((margin, device, corner.name, f"step to {level:g}"))
+                cells.append(flagged(f"{1e3 * margin:.0f}", margin < 0))
+                if margin < 0:
+                    failures.append(f"{device_name(device)} is out of saturation by "
+                                    f"{-1e3 * margin:.0f} mV at {corner.name}, {where}")
+            step_rows.append(f"| {level:g} | saturation margin of {device_name(device)} (mV) | 0 | "
+                             + " | ".join(cells) + " |")
 
     # idle current
     current_rows = []
@@ -472,11 +510,14 @@ def report(design, corners, results, version):
     other_levels = []
     least_margins = []
     for device in design.devices:
-        switch = device.block == SWITCH_BLOCK
+        switch = is_switch(device)
         cells = []
         margins = []
         for corner in corners:
             point = results[corner.name][APPLICATION_LEVEL][device.path]
+            if not switch and point["id"] < OFF_CURRENT:
+                cells.append("off")
+                continue
             margin = point["vds"] - point["vdsat"]
             fails = margin < 0 and not switch
             if fails:
@@ -488,13 +529,15 @@ def report(design, corners, results, version):
                 if level == APPLICATION_LEVEL or switch:
                     continue
                 other = results[corner.name][level][device.path]
+                if other["id"] < OFF_CURRENT:
+                    continue
                 other_margin = other["vds"] - other["vdsat"]
                 margins.append((other_margin, corner.name, level))
                 if other_margin < 0:
                     other_levels.append((device, corner.name, level, other_margin))
                     failures.append(f"{device_name(device)} of {device.block} is out of saturation by "
                                     f"{-1e3 * other_margin:.0f} mV at {corner.name}, level {level:g} V")
-        least = "" if switch else f"{1e3 * min(margins)[0]:.0f}"
+        least = "" if switch or not margins else f"{1e3 * min(margins)[0]:.0f}"
         if not switch:
             least_margins += [(margin, device, name, level) for margin, name, level in margins]
         saturation_rows.append(f"| {device.block} | {device_name(device)} | {device.kind} | {device.width} / "
@@ -514,11 +557,16 @@ def report(design, corners, results, version):
     out.append(f"The least saturation margin of an amplifier device over every corner and level is "
                f"{1e3 * least:.0f} mV, in {device_name(device)} of {device.block} at {name}, "
                f"level {level:g} V.")
+    least_step, device, name, level = min(step_margins, key=lambda entry: entry[0])
+    out.append(f"At the first instant of a step the least margin of the conducting input half is "
+               f"{1e3 * least_step:.0f} mV, in {device_name(device)} at {name}, {level} V.")
+    least_margins += [(margin, device, name, level) for margin, device, name, level in step_margins]
     out.append("")
     thin = [entry for entry in least_margins if 0 <= entry[0] < MARGIN_AIM]
     if thin:
         out.append(f"Under the {1e3 * MARGIN_AIM:.0f} mV that the design aims at: " + "; ".join(
-            f"{device_name(d)} of {d.block}, {1e3 * m:.0f} mV at {n}, level {lv:g} V"
+            f"{device_name(d)} of {d.block}, {1e3 * m:.0f} mV at {n}, "
+            + (f"level {lv:g} V" if isinstance(lv, float) else f"{lv} V")
             for m, d, n, lv in sorted(thin, key=lambda entry: entry[0])) + ".")
     else:
         out.append(f"Every amplifier device keeps the {1e3 * MARGIN_AIM:.0f} mV that the design aims at.")
@@ -577,7 +625,10 @@ def main():
     parser.add_argument("--root", type=Path, default=ROOT, help="project root (default: this checkout)")
     parser.add_argument("--output", type=Path, default=Path("doc/operating_points.md"))
     parser.add_argument("--build", type=Path, default=Path("build/operating_points"))
-    parser.add_argument("--jobs", type=int, choices=(1, 2), default=2)
+    parser.add_argument("--jobs", type=int, choices=range(1, 9), default=2)
+    parser.add_argument("--fast", action="store_true", help="FAST high")
+    parser.add_argument("--crossings", action="store_true",
+                        help="add the crossings of tools/sweeps.py as corners")
     arguments = parser.parse_args()
 
     root = arguments.root.resolve()
@@ -588,7 +639,11 @@ def main():
     try:
         version = ngspice_version()
         corners = read_corners(root / "signoff" / "caebuf.limits.toml")
-        design = Design(root)
+        if arguments.crossings:
+            names = {corner.name for corner in corners}
+            corners += [Corner(name, process, vdd, temp, rc, rc)
+                        for name, process, vdd, temp, rc in CROSSINGS if name not in names]
+        design = Design(root, arguments.fast)
         build.mkdir(parents=True, exist_ok=True)
         for corner in corners:
             folder = build / corner.name
@@ -609,7 +664,7 @@ def main():
         if errors:
             raise OperatingPointError("\n".join(errors))
 
-        text = report(design, corners, results, version)
+        text = report(design, corners, results, version, arguments.crossings)
     except OperatingPointError as error:
         print(f"operating_points: {error}", file=sys.stderr)
         return 1

@@ -37,16 +37,22 @@ class Run:
     command: str
     folder: Path
     corners: tuple
+    fast: bool = False
 
     def raw(self, corner, name, scale="time"):
-        return read_raw(self.folder / "spec" / self.bench / corner / name, scale)
+        folder = self.folder / "spec" / self.bench / corner
+        if self.fast:
+            folder = folder.with_name(f"{corner}_fast_1.0")
+        return read_raw(folder / name, scale)
 
 
 # simulation
 
-def simulate(bench, figure, corners):
+def simulate(bench, figure, corners, fast=False):
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners),
                "--samples", "0", "-j", str(min(JOBS, len(corners)))]
+    if fast:
+        command += ["--at", "fast=1"]
     shown = " ".join(command)
     print(shown, flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -57,11 +63,12 @@ def simulate(bench, figure, corners):
 
     # a limit missed is no reason to stop, but a run without its figure is
     for corner in corners:
-        line = re.search(rf"^{re.escape(bench)} {re.escape(corner)}: (.*)$", text, re.M)
+        label = f"{corner} fast=1(?:\\.0)?" if fast else re.escape(corner)
+        line = re.search(rf"^{re.escape(bench)} {label}: (.*)$", text, re.M)
         if not line or not re.search(rf"(^|, ){re.escape(figure)}=[-+.0-9]", line.group(1)):
             printed = line.group(1) if line else "nothing"
             raise PlotError(f"{shown}: the {corner} run printed no {figure} ({printed})")
-    return Run(bench, shown, ROOT / finished.group(1), tuple(corners))
+    return Run(bench, shown, ROOT / finished.group(1), tuple(corners), fast)
 
 
 def netlist_words(folder):
@@ -175,6 +182,10 @@ def finish(fig, axes, run, title, path):
     print(f"wrote {path} ({path.stat().st_size / 1000:.0f} kB)")
 
 
+def mode_words(run):
+    return ", fast mode" if run.fast else ""
+
+
 def draw_loop_gain(run, data, labels, path):
     fig, (magnitude, phase) = figure(2, 1, sharex=True)
     for corner, (frequency, loop_db, loop_deg) in data.items():
@@ -187,7 +198,7 @@ def draw_loop_gain(run, data, labels, path):
     phase.set_xlabel("Frequency (Hz)")
     magnitude.legend(fontsize=7, loc="upper right")
     finish(fig, (magnitude, phase), run,
-           "Loop gain, unity-gain follower into 10 pF", path)
+           "Loop gain, unity-gain follower into 10 pF" + mode_words(run), path)
 
 
 def draw_step(run, data, labels, path):
@@ -203,7 +214,7 @@ def draw_step(run, data, labels, path):
         ax.set_xlabel("Time (us)")
     axes[0].set_ylabel("OUT (V)")
     axes[1].legend(fontsize=7, loc="lower right")
-    finish(fig, axes, run, "Inverting step of 0.5 V, gain -1 into 10 pF", path)
+    finish(fig, axes, run, "Inverting step of 0.5 V, gain -1 into 10 pF" + mode_words(run), path)
 
 
 def draw_wake(run, data, labels, path):
@@ -270,6 +281,8 @@ PLOTS = {
     "aol": ("aol", "gain_min_db", CORNERS, aol_data, draw_aol),
     "noise": ("noise", "en_nv", ("tt",), noise_data, draw_noise),
     "model": ("model", "settle_error_pct", ("tt", "ff_hot"), model_data, draw_model),
+    "fast_loop_gain": ("ac", "pm_deg", CORNERS, loop_gain_data, draw_loop_gain, True),
+    "fast_step": ("step", "settle_us", CORNERS, step_data, draw_step, True),
 }
 
 
@@ -289,8 +302,8 @@ def main(argv=None):
         labels = corner_labels()
         ready = []
         for name in chosen:
-            bench, figure_name, corners, read, draw = PLOTS[name]
-            run = simulate(bench, figure_name, corners)
+            bench, figure_name, corners, read, draw, *fast = PLOTS[name]
+            run = simulate(bench, figure_name, corners, bool(fast))
             ready.append((name, run, read(run), draw))
     except (PlotError, RawFileError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"tools/plots.py: {error}", file=sys.stderr)

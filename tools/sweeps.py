@@ -52,13 +52,15 @@ def run_sim(config, benches, corner, samples, out, schematic=False):
     return text
 
 
+# one entry for each bench and each combination of its rows' parameters, such as fast=1
 def figure_lines(text, benches, corner):
     figures = {}
     for bench in benches:
-        match = re.search(rf"^{re.escape(bench)} {re.escape(corner)}: (.*)$", text, re.M)
-        if not match:
+        found = re.findall(rf"^{re.escape(bench)} {re.escape(corner)}((?: \S+=\S+)*): (.*)$", text, re.M)
+        if not any(at == "" for at, _ in found):
             raise SweepError(f"no figures of {bench} at {corner}")
-        figures[bench] = match.group(1)
+        for at, line in found:
+            figures[bench + at] = line
     return figures
 
 
@@ -98,18 +100,20 @@ def mismatch(build, output, schematic):
         nominal = {row["row"]: float(row["value"]) for row in values if row["where"] == corner}
         pm = [float(row["value"]) for row in values if row["row"] == "pm_mismatch"]
         iq = [float(row["value"]) for row in values if row["row"] == "iq_mismatch"]
-        if len(pm) != SAMPLES or len(iq) != SAMPLES:
-            raise SweepError(f"{corner}: {len(pm)} phase margins and {len(iq)} currents, "
-                             f"not {SAMPLES} of each")
-        if "pm" not in nominal:
-            raise SweepError(f"{corner}: no nominal phase margin\n{text[-1000:]}")
+        fast = [float(row["value"]) for row in values if row["row"] == "fast_pm_mismatch"]
+        if not len(pm) == len(iq) == len(fast) == SAMPLES:
+            raise SweepError(f"{corner}: {len(pm)} phase margins, {len(fast)} in the fast mode and "
+                             f"{len(iq)} currents, not {SAMPLES} of each")
+        fast_nominal = [float(row["value"]) for row in values if row["row"] == "fast_pm"]
+        if "pm" not in nominal or len(fast_nominal) != 1:
+            raise SweepError(f"{corner}: no nominal phase margin in both modes\n{text[-1000:]}")
         iq_nominal = nominal.get("iq")
         lines.append(
             f"| {corner} | {nominal['pm']:.1f} | {min(pm):.1f} | {statistics.mean(pm):.1f} | "
             f"{statistics.stdev(pm):.2f} | {sum(value < PM_WATCH for value in pm)} | "
             f"{sum(value < 55 for value in pm)} | "
             + (f"{iq_nominal:.1f}" if iq_nominal is not None else "")
-            + f" | {min(iq):.1f} | {max(iq):.1f} |")
+            + f" | {min(iq):.1f} | {max(iq):.1f} | {fast_nominal[0]:.1f} | {min(fast):.1f} |")
 
     body = [
         f"Written by tools/sweeps.py through `make mismatch`. ngspice 45 ran the ac and iq benches of "
@@ -120,12 +124,13 @@ def mismatch(build, output, schematic):
         "",
         "The phase margin is that of the unity-gain follower loop into 10 pF, which the ac bench "
         "breaks with a loop-gain probe. The quiescent current is the VDD pin current of the "
-        "application at rest. Nominal is the run without mismatch at that corner.",
+        "application at rest. Nominal is the run without mismatch at that corner. The fast "
+        "columns are the phase margin with FAST high, from the same samples.",
         "",
         "| Corner | PM nominal (deg) | PM worst (deg) | PM mean (deg) | PM sigma (deg) | "
         f"Samples under {PM_WATCH:g} deg | Samples under 55 deg | Iq nominal (uA) | "
-        "Iq least (uA) | Iq greatest (uA) |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "Iq least (uA) | Iq greatest (uA) | Fast PM nominal (deg) | Fast PM worst (deg) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
         *lines,
         "",
     ]

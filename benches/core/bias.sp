@@ -1,13 +1,19 @@
 caebuf_bias unit currents into cascoded loads at mid-rail
 .include ../../spice/caebuf_bias.spice
 .param vdd=1.8
+* 1 for the fast mode
+.param fast=0
 
 * supplies and reference current
 vdd vdd 0 {vdd}
 vbias bias_supply 0 {vdd}
 iref bias_supply iref 1u
 
-xdut vdd 0 iref vbn vbnc vbp vbpc caebuf_bias
+* mode
+vfast fast_source 0 {fast*vdd}
+rfast fast_source fast 1k
+
+xdut vdd 0 iref vbn vbnc vbp vbpc fast caebuf_bias
 
 * next stage, one cascoded nmos unit and one cascoded pmos unit
 vmid mid 0 {vdd/2}

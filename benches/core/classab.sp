@@ -7,7 +7,7 @@ caebuf_classab output idle current and replica levels
 vdd vdd 0 {vdd}
 vbias bias_supply 0 {vdd}
 iref bias_supply iref 1u
-xbias vdd 0 iref vbn vbnc vbp vbpc caebuf_bias
+xbias vdd 0 iref vbn vbnc vbp vbpc 0 caebuf_bias
 
 * the folded branches of caebuf_rfc, 1.3 uA each at tt
 va a 0 {vdd - 0.35}

@@ -1,6 +1,8 @@
 caebuf_output miller branches, capacitance and nulling resistance at 1 MHz
 .include ../../spice/caebuf_output.spice
 .param vdd=1.8
+* 1 for the fast mode
+.param fast=0
 
 vdd vdd 0 {vdd}
 
@@ -10,7 +12,11 @@ vgp vgp 0 {vdd}
 vt t 0 {vdd - 0.35} ac 1
 vgn vgn 0 0 ac 1
 
-xdut vdd 0 t vgp vgn out caebuf_output
+* mode, through 1 kohm
+vfast fast_source 0 {fast*vdd}
+rfast fast_source fast 1k
+
+xdut vdd 0 t vgp vgn out fast caebuf_output
 
 .control
 set num_threads=1

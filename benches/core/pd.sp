@@ -2,12 +2,18 @@ caebuf_pd clamps with EN low and their release with EN high
 .include ../../spice/caebuf_bias.spice
 .include ../../spice/caebuf_pd.spice
 .param vdd=1.8
+* 1 for the fast mode
+.param fast=0
 
 * supplies and a running reference, the worst case for the VBN clamp
 vdd vdd 0 {vdd}
 vbias bias_supply 0 {vdd}
 iref bias_supply iref 1u
-xbias vdd 0 iref vbn vbnc vbp vbpc caebuf_bias
+
+* mode
+vfast fast_source 0 {fast*vdd}
+rfast fast_source fast 1k
+xbias vdd 0 iref vbn vbnc vbp vbpc fast caebuf_bias
 
 * enable low until 5 us, then high, through 1 kohm with a 10 ns edge
 ven en_source 0 pwl(0 0 5u 0 5.01u {vdd})

@@ -7,7 +7,7 @@ caebuf_rfc transconductance and slew current into a held summing node
 vdd vdd 0 {vdd}
 vbias bias_supply 0 {vdd}
 iref bias_supply iref 1u
-xbias vdd 0 iref vbn vbnc vbp vbpc caebuf_bias
+xbias vdd 0 iref vbn vbnc vbp vbpc 0 caebuf_bias
 
 * inputs through 1 kohm, differential drive on INP
 vcm cm 0 0.9

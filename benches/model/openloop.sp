@@ -2,6 +2,8 @@ caebuf open-loop response in the application's load, OUT held at 0.9 V
 .include ../../spice/caebuf.spice
 .include ../application.spice
 .param vdd=1.8
+* 1 for the fast mode
+.param fast=0
 
 * supplies and reference current
 vdd vdd 0 {vdd}
@@ -11,6 +13,10 @@ iref bias_supply iref 1u
 * enable
 ven en_source 0 {vdd}
 ren en_source en 1k
+
+* mode
+vfast fast_source 0 {fast*vdd}
+rfast fast_source fast 1k
 
 * the application's load: 10 pF and the feedback path through both resistors and
 * the 1 kohm source to the 0.9 V reference, with the far node left off INN
@@ -36,7 +42,7 @@ einp inp_drive cm_source servo 0 1
 vtest inp_test inp_drive dc 0 ac 1
 rinp inp_test inp 1k
 
-xdut vdd 0 inp inn out en iref caebuf
+xdut vdd 0 inp inn out en iref fast caebuf
 
 .control
 set num_threads=1

@@ -2,6 +2,8 @@ caebuf inverting step, 0.25 V both ways into 10 pF
 .include ../../spice/caebuf.spice
 .include ../application.spice
 .param vdd=1.8
+* 1 for the fast mode
+.param fast=0
 
 * supplies and reference current
 vdd vdd 0 {vdd}
@@ -11,6 +13,10 @@ iref bias_supply iref 1u
 * enable and reference
 ven en_source 0 {vdd}
 ren en_source en 1k
+
+* mode
+vfast fast_source 0 {fast*vdd}
+rfast fast_source fast 1k
 vref ref_source 0 0.9
 rref ref_source vref 1k
 
@@ -19,7 +25,7 @@ vsrc vsrc 0 pwl(0 0.775 1u 0.775 1.01u 1.025 6.5u 1.025 6.51u 0.775)
 rsrc vsrc input 1k
 
 xapp input inn out vref application
-xdut vdd 0 vref inn out en iref caebuf
+xdut vdd 0 vref inn out en iref fast caebuf
 cload out 0 10p
 
 .control

@@ -157,3 +157,35 @@ Seen in the first `signoff run signoff/caebuf_macro.toml --only drc,lvs`: two me
 ## Model fault with no wire estimate left
 
 Seen when the estimated wire loads left the top cell: the planted model fault typed the wire load on T as 8 pF, and that line no longer exists. A nulling resistor typed with a tenth of its length was tried in its place, but the wiring of the output block does not follow the resistor's length, so its heads came loose and LVS and every row failed at once (pm 28.2 deg at ff_hot), which is an open rather than a slip that the model must catch. The fault is now an open drain on the slew-recovery clamp (tests/faults/clamp_drain_open.patch). With it the model's settling time reads 32.6% from the transistors' at ff_cold (`signoff sim signoff/caebuf.toml model` on a patched copy, blocks extracted), against the 15% of the row.
+
+## Fast step slow with the whole nulling resistor
+
+Seen in the first step runs of the fast mode at the five corners (schematic), with the bias doubled and caebuf_output unchanged: the 0.5 V step settled in 0.84 us at ss_hot and 0.80 us at ss_cold, over the 0.8 us of the fast settling row. The output pole doubles with gm_out while the zero 1 / (Cc (Rz - 1/gm_out)) moves down toward the closed-loop pole, which leaves a slow doublet in the tail. Each nulling resistor was split into two halves of L 12 um, and a switch shorts the second half in the fast mode. The same runs then gave 0.69 us at ss_hot (Hand calculations, Fast mode).
+
+## Pmos units near triode with full copies of the cascode-gate diodes
+
+Seen in the first operating-point run of the fast mode at the five corners (schematic), with XMR7B and XMR4B drawn as copies of XMR7 (W 1.4 um, L 1 um) and XMR5B as a copy of XMR5. Every cascode gate then held its level while the cascodes' own Vgs rose by 25 to 35 mV at 2 uA, and that came out of the units below them: XMLS of caebuf_classab kept 16 mV of saturation margin and XMR3 21 mV at ss_cold. VDD - V(T) is held by the class-AB loop, so the margin can only be moved between the unit and the device above its cascode. The switched parts were made smaller than the diodes they join (XMR7B and XMR4B W 0.42 um, L 1.6 um; XMR5B W 0.5 um, L 3 um), which leaves 37 mV or more on both at ss in the fast mode.
+
+## Offset contacts at the joined resistor heads
+
+Seen in the first KLayout DRC run of caebuf_output with the nulling resistors in halves: 48 errors of ct.1_b and 20 of ct.2 at the ZPM and ZNM joints. The res_high_po_0p69 generator places its head contacts 5 nm off centre, so two overlapping heads of copies in the same orientation merged their contacts into 0.175 um squares. The lower half of each chain is flipped, which makes the contacts of the two heads coincide.
+
+## Via enclosure at the switch wiring
+
+Seen in the same runs: Magic's via.5a and met2.5 and KLayout's m2.5 at the new via1 cuts of caebuf_output, drawn with metal no larger than the cut. The cuts are drawn with both metals extended 0.06 um past them at top and bottom.
+
+## Output block outline too short for the longer resistor chain
+
+Seen in Magic's DRC of caebuf_output: the chain of two halves is 2 um longer than the single resistor, and with the tap ring raised to 60.2 um and 60.6 um Magic reported poly.9 (poly resistor under 0.48 um from diffusion), and poly.5 at 60.2 um. The ring was raised to 60.8 um.
+
+## Replica stack near VDD in the fast mode
+
+Seen in the operating-point runs of the fast mode at the five corners and the crossings (schematic): VDD - V(VABN) is 0.088 V at ss_cold and 0.064 V at fs, 1.62 V, -40 C, against the 0.1 V that the window keeps in the default mode (0.145 V and 0.114 V there), and XMAN of caebuf_classab is 9 mV into triode at fs, 1.62 V, -40 C. The stack of XD4 on XD3 rises by two n UT ln 2 at twice the current, and XD4 carries the body effect. Not fixed. The fix lies in caebuf_classab, which the fast mode leaves as drawn, and it is listed in signoff/pending. The fast rows hold at the five corners all the same, since XMAN in triode only lowers the output idle current a little.
+
+## FAST threshold read from the supply current
+
+Seen in the first runs of the FAST threshold bench at ff_hot (schematic): the supply current crossed half-way between its two levels at 0.812 V on the rising ramp, while the bias switched at 0.882 V. The two mode buffers draw about 20 uA of shoot-through near their threshold at ff_hot, nearly the 26 uA that the mode adds, so the supply current is no measure of where the macro switches. The bench reads the IREF pin voltage instead, which the buffers do not move and which steps by 26 to 37 mV when the reference goes from two fingers to one.
+
+## Bias shorted by a slow edge on FAST
+
+Seen in the review of the fast mode, in scratch decks of the mode bench on the extracted macro at ff_hot: with FAST ramped over 1 ms, OUT holding 1.15 V moved 259 mV, VBN fell to 32 mV, VBNC went below VSS and VBPC rose to VDD while FAST passed 0.88 V. The first stage of the mode buffer was an inverter, so on a slow edge FASTB moved slowly too, and each pass switch and the shunt switch beside it were both half on from the bias net to a rail. The first stage is now a Schmitt trigger in caebuf_bias and in caebuf_output, which turns FASTB over in 2 to 21 ns on a 1 ms ramp at every corner. The mode bench runs 10 us edges too, under the row fast_mode_slow_excursion.

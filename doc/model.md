@@ -63,13 +63,13 @@ The datasheet prints the fitted parameters and the figures at every corner from 
 
 | Corner | Rising step, transistors / model (us) | Falling step, transistors / model (us) | settle_error_pct | small_settle_error_pct |
 |---|---|---|---|---|
-| tt | 1.141 / 1.128 | 1.114 / 1.120 | 1.1 | 2.9 |
-| ss_cold | 1.318 / 1.260 | 1.142 / 1.189 | 4.4 | 7.9 |
-| ss_hot | 1.391 / 1.383 | 1.384 / 1.385 | 0.5 | 1.5 |
-| ff_hot | 1.006 / 1.003 | 1.008 / 1.005 | 0.3 | 2.0 |
-| ff_cold | 0.962 / 0.950 | 1.015 / 0.950 | 6.4 | 12.5 |
+| tt | 1.154 / 1.138 | 1.129 / 1.131 | 1.4 | 3.3 |
+| ss_cold | 1.332 / 1.270 | 1.170 / 1.204 | 4.6 | 8.2 |
+| ss_hot | 1.405 / 1.395 | 1.400 / 1.399 | 0.7 | 1.8 |
+| ff_hot | 1.017 / 1.014 | 1.020 / 1.016 | 0.5 | 2.3 |
+| ff_cold | 0.973 / 0.957 | 1.009 / 0.957 | 5.2 | 10.8 |
 
-The row is met at every corner with 6.4% at worst, and the 0.25 V step, which no row judges, agrees within 12.5%. On the extracted core, with the wires between the blocks as estimated capacitors, the same rows read 0.3 to 3.9% and 1.6 to 7.2%. The wiring of the macro moves the falling step at ff_cold from 0.950 to 1.015 us while the model stays at 0.950 us, so that corner's landing still depends on the parasitics more than the model does. The fitted summing-mirror time constant is 9.2 to 25.4 ns. frame_error_lsb is 7.4e-9 LSB at ss_hot, the corner of the slowest loop, and 8.6e-11 LSB or less elsewhere. noise_uvrms is 68.5 to 84.9 uVrms over the corners. The second pole ends on the top of its range at every corner but ff_hot (p2_bound), where the fitted zero stands for the phase of the poles above the fit.
+The row is met at every corner with 5.2% at worst, and the 0.25 V step, which no row judges, agrees within 10.8%. These runs have FAST low, and the model is fitted for that mode only. On the extracted core, with the wires between the blocks as estimated capacitors, the same rows read 0.3 to 3.9% and 1.6 to 7.2%. The wiring of the macro moves the falling step at ff_cold from 0.950 to 1.009 us while the model stays at 0.957 us, so that corner's landing still depends on the parasitics more than the model does. The fitted summing-mirror time constant is 7.9 to 25.0 ns. frame_error_lsb is 1.0e-8 LSB at ss_hot, the corner of the slowest loop, and 1.3e-10 LSB or less elsewhere. noise_uvrms is 68.5 to 84.9 uVrms over the corners. The second pole ends on the top of its range at every corner but ff_hot (p2_bound), where the fitted zero stands for the phase of the poles above the fit.
 
 ## Slew recovery of the summing branch
 

@@ -233,10 +233,10 @@ The operating-point tables (`make doc/operating_points.md`, schematic) hold ever
 
 | Row | Limit | Extracted macro | Extracted core | Schematic | Status |
 |---|---|---|---|---|---|
-| Input offset sigma, 30 samples at tt | at most 3 mV | 2.85 mV | 2.22 mV | 2.06 mV | met |
+| Input offset sigma, 30 samples at tt | at most 3 mV | 2.25 mV | 2.22 mV | 2.06 mV | met |
 | Input-referred noise at 10 kHz, tt | at most 80 nV/rtHz | 130.2 nV/rtHz | 130.3 nV/rtHz | 130.2 nV/rtHz | missed, out of reach at the present INN capacitance |
 
-The extracted-macro figures are from `signoff run signoff/caebuf.toml` on the flattened extraction of the whole macro. Its devices stand in another order than those of the core's block netlists, so its 30 mismatch samples are other draws, and a sigma over 30 samples is itself uncertain by about 13%. The offset contributors above were not run again on the macro.
+The extracted-macro figures are from `signoff run signoff/caebuf.toml` on the flattened extraction of the whole macro with FAST low (2.85 mV before the fast mode's devices were added, 2.25 mV after). Its devices stand in another order than those of the core's block netlists, and every device added to the macro reorders them again, so its 30 mismatch samples are other draws, and a sigma over 30 samples is itself uncertain by about 13%. The offset contributors above were not run again on the macro.
 
 ## Not run
 
