@@ -1,9 +1,7 @@
-caebuf FAST threshold, slow ramp of FAST to the other mode and back
+caebuf FAST threshold, slow ramp of FAST up and down
 .include ../spice/caebuf.spice
 .include application.spice
 .param vdd=1.8
-* 1 for the fast mode, the mode that the ramp starts from
-.param fast=0
 
 * supplies and reference current
 vdd vdd 0 {vdd}
@@ -14,10 +12,9 @@ iref bias_supply iref 1u
 ven en_source 0 {vdd}
 ren en_source en 1k
 
-* mode ramps over 1 ms to the other rail and back, 1.8 mV/us at tt. The switch is read from
-* IREF, not from the supply current, which the shoot-through of the mode buffers near their
-* threshold moves by as much as the mode does at ff_hot
-vfast fast_source 0 pwl(0 {fast*vdd} 20u {fast*vdd} 1020u {(1 - fast)*vdd} 1040u {(1 - fast)*vdd} 2040u {fast*vdd} 2060u {fast*vdd})
+* mode ramps over 1 ms to VDD and back, 1.8 mV/us at tt. The switch is read from IREF, not
+* from the supply current, which the shoot-through of the mode buffers near their threshold moves
+vfast fast_source 0 pwl(0 0 20u 0 1020u {vdd} 1040u {vdd} 2040u 0 2060u 0)
 rfast fast_source fast 1k
 
 * reference and input at rest
@@ -35,44 +32,28 @@ set num_threads=1
 save fast iref
 tran 100n 2060u 0 200n
 
-* IREF in the starting mode and in the other, and the level half-way between them
-let start_v = -1
-let other_v = -1
-let start_fast_v = -1
-let other_fast_v = -1
-meas tran start_v avg v(iref) from=10u to=20u
-meas tran other_v avg v(iref) from=1030u to=1040u
-meas tran start_fast_v find v(fast) at=20u
-meas tran other_fast_v find v(fast) at=1030u
-let middle_v = (start_v + other_v)/2
+* IREF in each mode, and the level half-way between them
+let default_v = -1
+let fast_v = -1
+meas tran default_v avg v(iref) from=10u to=20u
+meas tran fast_v avg v(iref) from=1030u to=1040u
+let middle_v = (default_v + fast_v)/2
 
 * a failed measure leaves -1 s, before the run began
-let out_s = -1
-let back_s = -1
-meas tran out_s when v(iref)=$&middle_v cross=1 td=20u
-meas tran back_s when v(iref)=$&middle_v cross=1 td=1040u
-let out_v = -1
-let back_v = -1
-if out_s > 20u & out_s < 1020u & back_s > 1040u & back_s < 2040u
-  meas tran out_v find v(fast) at=$&out_s
-  meas tran back_v find v(fast) at=$&back_s
-end
-
-* the fast mode runs the reference through one of its two fingers, so IREF must stand
-* 10 mV or more higher there
+let rise_s = -1
+let fall_s = -1
+meas tran rise_s when v(iref)=$&middle_v rise=1 td=20u
+meas tran fall_s when v(iref)=$&middle_v fall=1 td=1040u
 let fast_rise_v = -1
 let fast_fall_v = -1
-if start_v > 0 & other_v > 0 & out_v > 0 & back_v > 0
-  if other_fast_v > start_fast_v & other_v - start_v > 0.01
-    let fast_rise_v = out_v
-    let fast_fall_v = back_v
-  end
-  if other_fast_v < start_fast_v & start_v - other_v > 0.01
-    let fast_rise_v = back_v
-    let fast_fall_v = out_v
-  end
+if rise_s > 20u & rise_s < 1020u & fall_s > 1040u & fall_s < 2040u
+  meas tran fast_rise_v find v(fast) at=$&rise_s
+  meas tran fast_fall_v find v(fast) at=$&fall_s
 end
-if fast_rise_v > 0 & fast_fall_v > 0
+
+* the fast mode runs the reference through one of its two fingers, so IREF must stand 10 mV
+* or more higher there
+if default_v > 0 & fast_v - default_v > 0.01 & fast_rise_v > 0 & fast_fall_v > 0
   print fast_rise_v fast_fall_v
 end
 .endc

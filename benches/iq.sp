@@ -30,7 +30,7 @@ cload out 0 10p
 
 .control
 set num_threads=1
-save i(vdd)
+save i(vdd) iref
 tran 10n 10u
 let ivdd_a = 1
 meas tran ivdd_a avg i(vdd) from=9u to=10u
@@ -38,6 +38,13 @@ meas tran ivdd_a avg i(vdd) from=9u to=10u
 if ivdd_a < 0
   let iq_ua = -ivdd_a*1e6
   print iq_ua
+end
+
+* reference pin voltage
+let iref_v = -1
+meas tran iref_v avg v(iref) from=9u to=10u
+if iref_v > 0
+  print iref_v
 end
 .endc
 

@@ -15,7 +15,7 @@ from caebuf.rawfile import RawFileError, read_raw, write_raw
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = {
     "openloop": ROOT / "benches" / "model" / "openloop.sp",
-    "slew": ROOT / "benches" / "model" / "slew.sp",
+    "slew": ROOT / "benches" / "slew.sp",
     "noise": ROOT / "benches" / "noise.sp",
     "step": ROOT / "benches" / "step.sp",
     "small_step": ROOT / "benches" / "model" / "small_step.sp",

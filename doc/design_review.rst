@@ -423,7 +423,7 @@ The design review of the plan lists, under "Review of the drawn core", six findi
    * - 22
      - The datasheet gives no power-supply rejection, slew rate, output current limit, EN threshold or IREF pin voltage.
      - minor
-     - Characterisation benches at the five corners in both modes, on the extracted macro: supply rejection from VDD at 1 kHz and 100 kHz (benches/psrr.sp), slew rate both ways on a 1 V step of OUT (benches/slew.sp), the output current limit with OUT held 0.15 V from each rail (benches/ilimit.sp), the EN and FAST thresholds under a 1 ms ramp each way (benches/en_threshold.sp, benches/fast_threshold.sp) and the IREF voltage (benches/iref.sp). The slew rows hold at least 1 V/us and the current rows at least 0.04 mA, limits of the project's own, and the rest print.
+     - Characterisation benches at the five corners in both modes, on the extracted macro: supply rejection from VDD at 1 kHz and 100 kHz (benches/psrr.sp), slew rate both ways on a 1 V step of OUT (benches/slew.sp, the deck that the model fits its slew rates from), the output current limit with OUT held 0.15 V from each rail (benches/ilimit.sp), the EN and FAST thresholds under a 1 ms ramp each way (benches/en_threshold.sp, benches/fast_threshold.sp) and the IREF voltage (benches/iq.sp). The slew rows hold at least 1 V/us and the current rows at least 0.04 mA, limits of the project's own, and the rest print.
      - datasheet, Characterisation; rows slew_rise, slew_fall, current_source, current_sink
    * - 23
      - The Python around the circuit had grown to about 2,000 lines in tools/.

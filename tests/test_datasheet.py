@@ -4,7 +4,7 @@ import pytest
 
 from tools.datasheet import (CHARACTERISATION, DatasheetError, characterisation_table,
                              characteristics, model_table, pin_table, read_lef, read_pending,
-                             read_report, replace_blocks)
+                             read_figures, read_report, replace_blocks)
 from tools.datasheet import judge
 
 ROW = {"name": "pm", "about": "Phase margin", "figure": "ac.pm_deg", "min": 55, "unit": "deg"}
@@ -138,7 +138,7 @@ def characterisation_run(tmp_path, figures):
     (tmp_path / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
     config = {"spec": [{"name": name, "about": name, "unit": "V"} for name, _ in CHARACTERISATION]}
     next(row for row in config["spec"] if row["name"] == "slew_rise")["min"] = 0.5
-    return config, tmp_path
+    return config, read_figures(tmp_path), report_of({})
 
 
 @pytest.mark.parametrize("values", [(0.6, 0.9), (0.9, 0.6)])
@@ -168,3 +168,19 @@ def test_characterisation_label_without_a_mode_fails(tmp_path):
     figures = {name: {"tt": 1.0, "tt fast=1": 1.0} for name, _ in CHARACTERISATION}
     with pytest.raises(DatasheetError, match="does not name a corner and a mode"):
         characterisation_table(*characterisation_run(tmp_path, figures), ["tt"])
+
+
+def test_characterisation_row_of_one_ramp_has_no_fast_column(tmp_path):
+    figures = {name: {"tt fast=0": 1.0, "tt fast=1": 1.0, "ss_hot fast=0": 1.0, "ss_hot fast=1": 1.0}
+               for name, _ in CHARACTERISATION}
+    figures["fast_rise"] = {"tt": 1.1, "ss_hot": 1.2}
+    text = characterisation_table(*characterisation_run(tmp_path, figures), ["tt", "ss_hot"])
+    assert "| fast_rise | none | V | 1.200 | ss_hot |  |  | schematic |" in text
+
+
+def test_characterisation_row_of_one_ramp_missing_a_corner_fails(tmp_path):
+    figures = {name: {"tt fast=0": 1.0, "tt fast=1": 1.0, "ss_hot fast=0": 1.0, "ss_hot fast=1": 1.0}
+               for name, _ in CHARACTERISATION}
+    figures["fast_rise"] = {"tt": 1.1}
+    with pytest.raises(DatasheetError, match="no figure at ss_hot"):
+        characterisation_table(*characterisation_run(tmp_path, figures), ["tt", "ss_hot"])

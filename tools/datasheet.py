@@ -7,7 +7,6 @@ import re
 import sys
 import tomllib
 from datetime import datetime, timezone
-from functools import cache
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -319,7 +318,15 @@ def corner_table(rows, figures, corners, report):
 
 
 def by_mode(name, found, corners):
-    """Figures of a row as {mode: {corner: (value, source)}}, from labels such as 'tt fast=1'."""
+    """Figures of a row as {mode: {corner: (value, source)}}, from labels such as 'tt fast=1'.
+
+    A row whose labels are bare corners (the FAST thresholds, one ramp through both modes)
+    comes back as {None: {corner: (value, source)}}."""
+    if found and all(" " not in where for where in found):
+        missing = [corner for corner in corners if corner not in found]
+        if missing:
+            raise DatasheetError(f"row {name} has no figure at {', '.join(missing)}")
+        return {None: found}
     modes = {0: {}, 1: {}}
     for where, figure in found.items():
         match = MODE_LABEL.fullmatch(where)
@@ -333,10 +340,8 @@ def by_mode(name, found, corners):
     return modes
 
 
-def characterisation_table(config, run, corners):
+def characterisation_table(config, figures, report, corners):
     rows = {row["name"]: dict(row, own=True) for row in config.get("spec", [])}
-    figures = read_figures(run)
-    stamp = datetime.fromtimestamp((run / "spec" / "values.csv").stat().st_mtime, timezone.utc)
     lines = []
     for name, sense in CHARACTERISATION:
         if name not in rows:
@@ -347,14 +352,17 @@ def characterisation_table(config, run, corners):
             where, value = worst({corner: figures_of_mode[corner][0] for corner in corners}, sense)
             cells += [number(value), where]
             sources |= {source for _, source in figures_of_mode.values()}
+        # a row of one ramp through both modes leaves the fast-mode cells empty
+        cells += [""] * (4 - len(cells))
         lines.append((rows[name]["about"], limit_text(rows[name]), rows[name]["unit"], *cells,
                       ", ".join(sorted(sources))))
 
     return (f"Worst figure of each row over the five corners in either mode, from "
-            f"{MODELS_COMMAND} of {stamp:%Y-%m-%d %H:%M UTC}, {netlist_sentence(run)}. "
+            f"{MODELS_COMMAND} of {report['date']}, {report['netlists']}. "
             f"The worst is the lowest rejection, slew rate, current limit and falling threshold, "
-            f"and the highest rising threshold and IREF voltage. The mode of a FAST row is the "
-            f"one that its ramp starts from.\n\n"
+            f"and the highest rising threshold and IREF voltage. A FAST threshold is one ramp from "
+            f"the default mode into the fast mode and back, so it has no column of its own in "
+            f"the fast mode.\n\n"
             + table(("Row", "Limit", "Unit", "Default mode", "Where", "Fast mode", "Where", "Source"),
                     lines))
 
@@ -523,51 +531,41 @@ def replace_blocks(text, blocks, path):
     return text
 
 
-def build(root, only=None):
+def build(root):
     limits = tomllib.loads((root / LIMITS).read_text())
-    corners = corner_names(limits)
+    config = tomllib.loads((root / CONFIG).read_text())
+    core = tomllib.loads((root / CORE_CONFIG).read_text())
+    macro = tomllib.loads((root / MACRO_CONFIG).read_text())
+    pending = read_pending(root / PENDING)
     models_run = root / MODELS_RUN
     core_run = root / CORE_RUN
     macro_run = root / MACRO_RUN
 
-    # inputs are read when a block first needs them, so that one block can be rewritten alone
-    @cache
-    def models():
-        report = read_report(models_run, "caebuf")
-        report["netlists"] = netlist_sentence(models_run)
-        return read_rows(root), read_figures(models_run), report
+    report = read_report(models_run, "caebuf")
+    report["netlists"] = netlist_sentence(models_run)
+    core_report = read_report(core_run, "caebuf_core")
+    macro_report = read_report(macro_run, "caebuf_macro")
+    lef = read_lef(root / LEF)
+    rows = read_rows(root)
+    figures = read_figures(models_run)
+    corners = corner_names(limits)
 
-    @cache
-    def macro():
-        return (tomllib.loads((root / MACRO_CONFIG).read_text()),
-                read_report(macro_run, "caebuf_macro"), read_lef(root / LEF))
-
-    def pending():
-        return read_pending(root / PENDING)
-
-    makers = {
-        "corner definitions": lambda: corner_definitions(limits),
-        "characteristics": lambda: characteristics(*models(), pending()),
-        "corners": lambda: corner_table(*models()[:2], corners, models()[2]),
-        "characterisation": lambda: characterisation_table(
-            tomllib.loads((root / CONFIG).read_text()), models_run, corners),
-        "model": lambda: model_table(models_run, corners, models()[2]),
-        "blocks": lambda: block_table(tomllib.loads((root / CORE_CONFIG).read_text()),
-                                      read_figures(core_run), read_report(core_run, "caebuf_core"),
-                                      CORE_COMMAND,
-                                      "each drawn block simulated alone, loaded by its next stage"),
-        "macro rows": lambda: block_table(macro()[0], read_figures(macro_run), macro()[1],
-                                          MACRO_COMMAND, "the macro simulated alone"),
-        "area": lambda: area_table(*macro(), read_antenna(root / ANTENNA_LOG)),
-        "pins": lambda: pin_table(macro()[2]),
-        "mismatch": lambda: copied(root / MISMATCH, "Mismatch over corners", 1),
-        "crossings": lambda: crossings_block(root / CROSSINGS),
-        "pending": lambda: pending_table(pending()),
+    return {
+        "corner definitions": corner_definitions(limits),
+        "characteristics": characteristics(rows, figures, report, pending),
+        "corners": corner_table(rows, figures, corners, report),
+        "characterisation": characterisation_table(config, figures, report, corners),
+        "model": model_table(models_run, corners, report),
+        "blocks": block_table(core, read_figures(core_run), core_report, CORE_COMMAND,
+                              "each drawn block simulated alone, loaded by its next stage"),
+        "macro rows": block_table(macro, read_figures(macro_run), macro_report, MACRO_COMMAND,
+                                  "the macro simulated alone"),
+        "area": area_table(macro, macro_report, lef, read_antenna(root / ANTENNA_LOG)),
+        "pins": pin_table(lef),
+        "mismatch": copied(root / MISMATCH, "Mismatch over corners", 1),
+        "crossings": crossings_block(root / CROSSINGS),
+        "pending": pending_table(pending),
     }
-    unknown = sorted(set(only or ()) - set(makers))
-    if unknown:
-        raise DatasheetError(f"no block named {', '.join(unknown)}")
-    return {name: make() for name, make in makers.items() if not only or name in only}
 
 
 def readme_block(rows, figures, report):
@@ -587,17 +585,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="tools/datasheet.py")
     parser.add_argument("--output", type=Path, default=ROOT / "doc" / "datasheet.md")
     parser.add_argument("--readme", type=Path, default=ROOT / "README.md")
-    parser.add_argument("--only", nargs="+", metavar="BLOCK",
-                        help="rewrite these blocks of the datasheet and leave the README")
     options = parser.parse_args(argv)
 
     # every table is built before a file is touched, so a failure leaves both as they were
     try:
-        blocks = build(ROOT, options.only)
+        blocks = build(ROOT)
         text = replace_blocks(options.output.read_text(), blocks, options.output)
-        if options.only:
-            options.output.write_text(text)
-            return 0
         report = read_report(ROOT / MODELS_RUN, "caebuf")
         report["netlists"] = netlist_sentence(ROOT / MODELS_RUN)
         results = readme_block(read_rows(ROOT), read_figures(ROOT / MODELS_RUN), report)

@@ -80,7 +80,7 @@ Every figure below is from the extracted macro, the flattened netlist that Magic
 | Mode change, held level in the fast mode less that in the default mode, sigma over mismatch | none | 0.1656 | mV | tt, sigma of 10 samples | extracted macro | no limit (stretch) |
 | Power-down supply current with FAST high, EN low, reference stopped | at most 300 (own) | 0.5789 | nA | ff_hot fast=1 | extracted macro | met |
 
-Worst figure of each row over its corners and samples, from `signoff run signoff/caebuf.toml` of 2026-12-25 19:22 UTC, on the extracted macro (the flattened netlist that Magic extracts from the layout of the whole macro, capacitance only). A limit marked own is the project's, not the specification's.
+Worst figure of each row over its corners and samples, from `signoff run signoff/caebuf.toml` of 2026-12-25 20:01 UTC, on the extracted macro (the flattened netlist that Magic extracts from the layout of the whole macro, capacitance only). A limit marked own is the project's, not the specification's.
 <!-- end of results -->
 
 ## Layout

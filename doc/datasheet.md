@@ -98,51 +98,51 @@ The rows of the specification and the model apply to the default mode, FAST low.
 The source column says which netlist each figure comes from. The extracted macro is the flattened netlist that Magic extracts from the layout of the whole macro (capacitance only), with the five blocks and the wiring between them. Model rows come from the Python model with its parameters fitted from block benches of the extracted macro at the same corner. The specification names the schematic for the quiescent current, the offset and the noise. These rows are given on the extracted macro like the others, and the open items below quote the schematic figure of the noise beside the extracted one. The wake-up excursion rows of the 0.5 V rise have limits of the project's own, marked own, and the falling and 0.1 V wake-ups are printed without a limit.
 
 <!-- characteristics: written by tools/datasheet.py -->
-Worst figure of each row of the specification over its corners and samples, from `signoff run signoff/caebuf.toml` of 2026-12-25 19:22 UTC, on the extracted macro (the flattened netlist that Magic extracts from the layout of the whole macro, capacitance only).
+Worst figure of each row of the specification over its corners and samples, from `signoff run signoff/caebuf.toml` of 2026-12-25 20:01 UTC, on the extracted macro (the flattened netlist that Magic extracts from the layout of the whole macro, capacitance only).
 
 | Row | Limit | Worst | Unit | Where | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| Unity-gain bandwidth into 10 pF | at least 1 | 1.623 | MHz | ss_hot | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 19:22 UTC | met |
-| Phase margin into 10 pF | at least 55 | 70.33 | deg | ff_hot | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 19:22 UTC | met |
-| Settling to 0.1% of a 0.5 V step, gain -1, typical corner | at most 4 | 1.154 | us | tt | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 19:22 UTC | met |
-| Settling to 0.1% of a 0.5 V step, gain -1 | at most 4 | 1.405 | us | ss_hot | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 19:22 UTC | met |
-| Open-loop gain, outputs 0.15 V to VDD - 0.15 V, 100 kohm to mid-rail | at least 70 | 88.63 | dB | ss_hot | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 19:22 UTC | met |
-| Wake-up from EN to 0.1% settling | at most 10 | 2.392 | us | ss_cold | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 19:22 UTC | met |
-| Power-down supply current, EN low, reference stopped | at most 300 | 0.5734 | nA | ff_hot | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 19:22 UTC | met |
-| Quiescent supply current | at most 40 | 28.00 | uA | tt | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 19:22 UTC | met |
-| Model against transistors, 0.1% settling time of the 0.5 V step | at most 15 | 5.165 | % | ff_cold | model fitted from the extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 19:22 UTC | met |
-| Settling to 0.1% of a 0.5 V step, every mismatch sample | at most 4 | 1.256 | us | tt sample 5 | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 19:22 UTC | met |
-| Phase margin into 10 pF, every mismatch sample | at least 55 | 74.63 | deg | tt sample 8 | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 19:22 UTC | met |
-| Quiescent supply current, every mismatch sample | at most 40 | 29.67 | uA | tt sample 9 | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 19:22 UTC | met |
-| Input offset sigma, untrimmed | at most 3 | 2.250 | mV | tt, sigma of 30 samples | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 19:22 UTC | met (stretch) |
-| Input-referred noise at 10 kHz | at most 80 | 130.2 | nV/rtHz | tt | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 19:22 UTC | missed (stretch) |
-| Model: settling error at the end of a 5 us window over a frame, 10-bit LSB | none | 1.008e-08 | LSB | ss_hot | model fitted from the extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 19:22 UTC | no limit (stretch) |
-| Model: output noise integrated over the ADC band | none | 84.93 | uVrms | ss_hot | model fitted from the extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 19:22 UTC | no limit (stretch) |
-| Wake-up, largest move of OUT away from its final level, output rising 0.5 V | at most 50 (own) | 34.96 | mV | ss_cold | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 19:22 UTC | met |
-| Wake-up, overshoot of OUT past its final level, output rising 0.5 V | at most 50 (own) | 2.114e-05 | mV | ss_cold | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 19:22 UTC | met |
-| Wake-up, largest move of OUT away from its final level, output falling 0.5 V | none | 83.71 | mV | ss_cold vstart=1.15 | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 19:22 UTC | no limit (stretch) |
-| Wake-up, overshoot of OUT past its final level, output falling 0.5 V | none | 1.112 | mV | ff_cold vstart=1.15 | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 19:22 UTC | no limit (stretch) |
-| Wake-up, largest move of OUT away from its final level, output moving 0.1 V | none | 123.5 | mV | ss_cold vstart=0.95 | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 19:22 UTC | no limit (stretch) |
-| Wake-up, overshoot of OUT past its final level, output moving 0.1 V | none | 153.5 | mV | ss_cold vstart=0.85 | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 19:22 UTC | no limit (stretch) |
-| Fast mode, unity-gain bandwidth into 10 pF | at least 2.5 (own) | 3.098 | MHz | ss_hot fast=1 | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 19:22 UTC | met |
-| Fast mode, phase margin into 10 pF | at least 55 (own) | 68.28 | deg | ff_hot fast=1 | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 19:22 UTC | met |
-| Fast mode, phase margin into 10 pF, every mismatch sample | at least 55 (own) | 73.73 | deg | tt fast=1 sample 8 | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 19:22 UTC | met |
-| Fast mode, settling to 0.1% of a 0.5 V step, gain -1 | at most 0.8 (own) | 0.6923 | us | ss_hot fast=1 | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 19:22 UTC | met |
-| Fast mode, open-loop gain, outputs 0.15 V to VDD - 0.15 V, 100 kohm to mid-rail | at least 70 (own) | 85.32 | dB | ss_hot fast=1 | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 19:22 UTC | met |
-| Fast mode, wake-up from EN to 0.1% settling | at most 10 (own) | 1.391 | us | ss_cold fast=1 | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 19:22 UTC | met |
-| Fast mode, quiescent supply current | at most 60 (own) | 54.40 | uA | tt fast=1 | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 19:22 UTC | met |
-| Mode change, settling to 0.5 mV of the held level after FAST rises or falls | at most 2 (own) | 0.8366 | us | ss_hot | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 19:22 UTC | met |
-| Mode change with 10 us edges, largest move of OUT from the level held before the edge | at most 40 (own) | 21.59 | mV | ff_hot edge=1e-05 | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 19:22 UTC | met |
-| Mode change, largest move of OUT from the level held before the edge | none | 19.78 | mV | ss_hot | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 19:22 UTC | no limit (stretch) |
-| Mode change, held level in the fast mode less that in the default mode | none | 0.02734 | mV | ss_cold | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 19:22 UTC | no limit (stretch) |
-| Mode change, held level in the fast mode less that in the default mode, sigma over mismatch | none | 0.1656 | mV | tt, sigma of 10 samples | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 19:22 UTC | no limit (stretch) |
-| Power-down supply current with FAST high, EN low, reference stopped | at most 300 (own) | 0.5789 | nA | ff_hot fast=1 | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 19:22 UTC | met |
+| Unity-gain bandwidth into 10 pF | at least 1 | 1.623 | MHz | ss_hot | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 20:01 UTC | met |
+| Phase margin into 10 pF | at least 55 | 70.33 | deg | ff_hot | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 20:01 UTC | met |
+| Settling to 0.1% of a 0.5 V step, gain -1, typical corner | at most 4 | 1.154 | us | tt | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 20:01 UTC | met |
+| Settling to 0.1% of a 0.5 V step, gain -1 | at most 4 | 1.405 | us | ss_hot | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 20:01 UTC | met |
+| Open-loop gain, outputs 0.15 V to VDD - 0.15 V, 100 kohm to mid-rail | at least 70 | 88.63 | dB | ss_hot | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 20:01 UTC | met |
+| Wake-up from EN to 0.1% settling | at most 10 | 2.392 | us | ss_cold | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 20:01 UTC | met |
+| Power-down supply current, EN low, reference stopped | at most 300 | 0.5734 | nA | ff_hot | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 20:01 UTC | met |
+| Quiescent supply current | at most 40 | 28.00 | uA | tt | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 20:01 UTC | met |
+| Model against transistors, 0.1% settling time of the 0.5 V step | at most 15 | 5.165 | % | ff_cold | model fitted from the extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 20:01 UTC | met |
+| Settling to 0.1% of a 0.5 V step, every mismatch sample | at most 4 | 1.256 | us | tt sample 5 | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 20:01 UTC | met |
+| Phase margin into 10 pF, every mismatch sample | at least 55 | 74.63 | deg | tt sample 8 | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 20:01 UTC | met |
+| Quiescent supply current, every mismatch sample | at most 40 | 29.67 | uA | tt sample 9 | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 20:01 UTC | met |
+| Input offset sigma, untrimmed | at most 3 | 2.250 | mV | tt, sigma of 30 samples | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 20:01 UTC | met (stretch) |
+| Input-referred noise at 10 kHz | at most 80 | 130.2 | nV/rtHz | tt | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 20:01 UTC | missed (stretch) |
+| Model: settling error at the end of a 5 us window over a frame, 10-bit LSB | none | 1.008e-08 | LSB | ss_hot | model fitted from the extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 20:01 UTC | no limit (stretch) |
+| Model: output noise integrated over the ADC band | none | 84.93 | uVrms | ss_hot | model fitted from the extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 20:01 UTC | no limit (stretch) |
+| Wake-up, largest move of OUT away from its final level, output rising 0.5 V | at most 50 (own) | 34.96 | mV | ss_cold | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 20:01 UTC | met |
+| Wake-up, overshoot of OUT past its final level, output rising 0.5 V | at most 50 (own) | 2.114e-05 | mV | ss_cold | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 20:01 UTC | met |
+| Wake-up, largest move of OUT away from its final level, output falling 0.5 V | none | 83.71 | mV | ss_cold vstart=1.15 | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 20:01 UTC | no limit (stretch) |
+| Wake-up, overshoot of OUT past its final level, output falling 0.5 V | none | 1.112 | mV | ff_cold vstart=1.15 | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 20:01 UTC | no limit (stretch) |
+| Wake-up, largest move of OUT away from its final level, output moving 0.1 V | none | 123.5 | mV | ss_cold vstart=0.95 | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 20:01 UTC | no limit (stretch) |
+| Wake-up, overshoot of OUT past its final level, output moving 0.1 V | none | 153.5 | mV | ss_cold vstart=0.85 | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 20:01 UTC | no limit (stretch) |
+| Fast mode, unity-gain bandwidth into 10 pF | at least 2.5 (own) | 3.098 | MHz | ss_hot fast=1 | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 20:01 UTC | met |
+| Fast mode, phase margin into 10 pF | at least 55 (own) | 68.28 | deg | ff_hot fast=1 | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 20:01 UTC | met |
+| Fast mode, phase margin into 10 pF, every mismatch sample | at least 55 (own) | 73.73 | deg | tt fast=1 sample 8 | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 20:01 UTC | met |
+| Fast mode, settling to 0.1% of a 0.5 V step, gain -1 | at most 0.8 (own) | 0.6923 | us | ss_hot fast=1 | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 20:01 UTC | met |
+| Fast mode, open-loop gain, outputs 0.15 V to VDD - 0.15 V, 100 kohm to mid-rail | at least 70 (own) | 85.32 | dB | ss_hot fast=1 | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 20:01 UTC | met |
+| Fast mode, wake-up from EN to 0.1% settling | at most 10 (own) | 1.391 | us | ss_cold fast=1 | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 20:01 UTC | met |
+| Fast mode, quiescent supply current | at most 60 (own) | 54.40 | uA | tt fast=1 | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 20:01 UTC | met |
+| Mode change, settling to 0.5 mV of the held level after FAST rises or falls | at most 2 (own) | 0.8366 | us | ss_hot | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 20:01 UTC | met |
+| Mode change with 10 us edges, largest move of OUT from the level held before the edge | at most 40 (own) | 21.59 | mV | ff_hot edge=1e-05 | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 20:01 UTC | met |
+| Mode change, largest move of OUT from the level held before the edge | none | 19.78 | mV | ss_hot | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 20:01 UTC | no limit (stretch) |
+| Mode change, held level in the fast mode less that in the default mode | none | 0.02734 | mV | ss_cold | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 20:01 UTC | no limit (stretch) |
+| Mode change, held level in the fast mode less that in the default mode, sigma over mismatch | none | 0.1656 | mV | tt, sigma of 10 samples | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 20:01 UTC | no limit (stretch) |
+| Power-down supply current with FAST high, EN low, reference stopped | at most 300 (own) | 0.5789 | nA | ff_hot fast=1 | extracted macro | `signoff run signoff/caebuf.toml`, 2026-12-25 20:01 UTC | met |
 <!-- end of characteristics -->
 
 ### Figures at each corner
 
 <!-- corners: written by tools/datasheet.py -->
-Figures of the rows that are judged at every corner, from `signoff run signoff/caebuf.toml` of 2026-12-25 19:22 UTC, on the extracted macro (the flattened netlist that Magic extracts from the layout of the whole macro, capacitance only). The model rows come from the model fitted at each corner.
+Figures of the rows that are judged at every corner, from `signoff run signoff/caebuf.toml` of 2026-12-25 20:01 UTC, on the extracted macro (the flattened netlist that Magic extracts from the layout of the whole macro, capacitance only). The model rows come from the model fitted at each corner.
 
 | Row | Unit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -193,7 +193,7 @@ Supply rejection is OUT over VDD with the ripple on VDD alone and the input at r
 The EN and FAST thresholds are the levels at the pin where the voltage at IREF crosses half-way between its two levels, while the pin ramps from rail to rail over 1 ms and back. IREF is clamped to VSS in sleep, and in the fast mode the reference runs through one of its two fingers, so the pin moves by 0.5 to 0.65 V at EN and by 26 to 37 mV at FAST. The supply current is not used, because the shoot-through of the mode buffers near their threshold moves it as well. The IREF voltage is taken with 1 uA and the application circuit at rest.
 
 <!-- characterisation: written by tools/datasheet.py -->
-Worst figure of each row over the five corners in either mode, from `signoff run signoff/caebuf.toml` of 2026-12-25 19:21 UTC, on the extracted macro (the flattened netlist that Magic extracts from the layout of the whole macro, capacitance only). The worst is the lowest rejection, slew rate, current limit and falling threshold, and the highest rising threshold and IREF voltage. The mode of a FAST row is the one that its ramp starts from.
+Worst figure of each row over the five corners in either mode, from `signoff run signoff/caebuf.toml` of 2026-12-25 20:01 UTC, on the extracted macro (the flattened netlist that Magic extracts from the layout of the whole macro, capacitance only). The worst is the lowest rejection, slew rate, current limit and falling threshold, and the highest rising threshold and IREF voltage. A FAST threshold is one ramp from the default mode into the fast mode and back, so it has no column of its own in the fast mode.
 
 | Row | Limit | Unit | Default mode | Where | Fast mode | Where | Source |
 |---|---|---|---|---|---|---|---|
@@ -205,8 +205,8 @@ Worst figure of each row over the five corners in either mode, from `signoff run
 | Output current limit, sinking, OUT held at 0.15 V | at least 0.04 (own) | mA | 1.785 | ss_hot | 1.778 | ss_hot | extracted macro |
 | EN threshold, EN rising | none | V | 0.8888 | ff_hot | 0.8889 | ff_hot | extracted macro |
 | EN threshold, EN falling | none | V | 0.6380 | ss_cold | 0.6381 | ss_cold | extracted macro |
-| FAST threshold, FAST rising | none | V | 1.227 | ff_hot | 1.227 | ff_hot | extracted macro |
-| FAST threshold, FAST falling | none | V | 0.4916 | ss_cold | 0.4915 | ss_cold | extracted macro |
+| FAST threshold, FAST rising | none | V | 1.227 | ff_hot |  |  | extracted macro |
+| FAST threshold, FAST falling | none | V | 0.4916 | ss_cold |  |  | extracted macro |
 | Voltage at IREF with 1 uA | none | V | 0.6303 | ss_cold | 0.6568 | ss_cold | extracted macro |
 <!-- end of characterisation -->
 
@@ -251,7 +251,7 @@ Every one of the 175 row judgements meets its limit. The figures of each bench a
 The model in caebuf/model.py describes the buffer by its open-loop gain, two poles and a zero, the two folding branches of the recycling input stage with their rising and falling slew limits and the late return of the summing mirror after a falling slew, the input offset, and an input noise density with white and flicker parts. The `model` command bench fits these parameters at each corner from block benches run through the same corner header and netlist as the transistor benches. It then drives the model with the input of the transistor step bench and compares the 0.1% settling times of both steps, which gives the agreement row. The same fitted model runs the long records, which are too long for the transistors: the settling error at the end of a 5 us window over a frame of seeded random levels, in LSB of a 10-bit ADC with 1 V full scale, and the output noise of the application integrated over the ADC band. The equations, the fit and the definitions of these figures are given in [Behavioural model](model.md).
 
 <!-- model: written by tools/datasheet.py -->
-Parameters fitted by the model bench of `signoff run signoff/caebuf.toml` of 2026-12-25 19:22 UTC at each corner, from block benches on the extracted macro (the flattened netlist that Magic extracts from the layout of the whole macro, capacitance only), and the figures of the model run with them.
+Parameters fitted by the model bench of `signoff run signoff/caebuf.toml` of 2026-12-25 20:01 UTC at each corner, from block benches on the extracted macro (the flattened netlist that Magic extracts from the layout of the whole macro, capacitance only), and the figures of the model run with them.
 
 | Parameter | Unit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|

@@ -34,7 +34,7 @@ x1 and OUT are measured from 0 V, so at rest ve = OUT/A0, and Vos is the offset 
 | A0, p1, p2, z | benches/model/openloop.sp: OUT held at 0.9 V by a slow servo, loaded by 10 pF and both application resistors, AC from 1 Hz to 1 GHz | complex least squares on log A up to 1.5 times the unity-gain frequency, p2 kept between the unity-gain frequency and 40 times the fit's last frequency; fails above an rms misfit of 0.1 (about 0.9 dB and 6 deg). When p2 ends on a bound the data do not place it, the bench prints p2_bound = 1, and the fitted zero then stands for the phase that the poles above the fit's range add |
 | Vos | the same deck's operating point, V(INP) - V(INN) with OUT at 0.9 V | as above |
 | R1 = R2 | the same deck, both resistors in series across 1 V | read directly |
-| SR+, SR-, tm | benches/model/slew.sp: the application with a 1 V step each way (OUT between 0.4 V and 1.4 V) | SR+ and SR- start from half of each step over its own 25-75% time; the three are then fitted by least squares of the model's OUT against the record on an asinh scale about each step's final level (1 mV), from three starts of tm. The fit fails above an rms misfit of 1.0 on that scale, or when a parameter ends on a bound |
+| SR+, SR-, tm | benches/slew.sp, which also gives the slew rows: the application with a 1 V step each way (OUT between 0.4 V and 1.4 V) | SR+ and SR- start from half of each step over its own 25-75% time; the three are then fitted by least squares of the model's OUT against the record on an asinh scale about each step's final level (1 mV), from three starts of tm. The fit fails above an rms misfit of 1.0 on that scale, or when a parameter ends on a bound |
 | ew, fc, a | benches/noise.sp: the unity-gain follower's input-referred density from 1 Hz to 10 MHz | least squares on log en up to 300 kHz; fails above an rms misfit of 0.1 |
 
 The bench exits with a message and a non-zero status when a deck fails or prints no figure, when a raw file is missing or garbled, and when a fit fails.
