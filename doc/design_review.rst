@@ -548,7 +548,7 @@ The change that adds the FAST pin (the switched reference finger and cascode-gat
    * - N1
      - The mode buffers are not gated by EN. With EN low and FAST held at its threshold, the macro drew up to 34 uA at ff_hot (1 ms ramp, inverter buffers). With FAST at either rail the sleep current is 0.56 nA.
      - note
-     - The Schmitt triggers of F1 cut the shoot-through to a few uA. The datasheet states that FAST must be driven to a rail.
+     - None. The Schmitt triggers of F1 still draw shoot-through near the threshold, up to some tens of uA at the fast corners (Datasheet, Fast mode), so the datasheet states that FAST must stay at a rail except while it switches.
      - row fast_sleep; Datasheet, Fast mode
    * - N2
      - The planted fault, the pass switch of XMR1B driven from the shunt's phase, is a plausible slip and is caught for the right reason: the bias dies with FAST high, and LVS of the block fails on its fastb and fasti nets. In the default mode the floating gate of XMR1B settles low and the macro draws 53.6 uA, so the iq row fails too.

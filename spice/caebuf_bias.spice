@@ -52,8 +52,7 @@ XMR7B VBPC GR7 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1.6 nf=1 ad=0.122 as=0.1
 * mode buffer
 * schmitt trigger on the pin, so that FASTB turns over within about 20 ns however slowly the
 * pin moves. An inverter there left both the pass and the shunt switches half on through a slow
-* edge, which shorted VBN, VBNC and VBPC to the rails; the feedback devices also cut the
-* shoot-through near the threshold to a few uA
+* edge, which shorted VBN, VBNC and VBPC to the rails
 XMFS1N1 NFSN FAST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMFS1N2 FASTB FAST NFSN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMFS1NF VDD FASTB NFSN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

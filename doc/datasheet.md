@@ -89,7 +89,7 @@ The wake-up time runs from the rising edge of EN until OUT stays within 0.1% of 
 
 With FAST high, the second finger of the reference diode in caebuf_bias has its gate switched from VBN to VSS, so the first finger carries the 1 uA of IREF alone and every current source of the macro runs at 2 uA per unit. The input transconductance, the slew current, the output idle current and the supply current double, and the unity-gain bandwidth and the output pole nearly double with them. Parallel parts switched into the cascode-gate diodes XMR5, XMR7 and its copy XMR4 hold the cascode gates near their default levels, and a switch in caebuf_output shorts one half of each nulling resistor so that the compensation zero follows the output pole. The switches act on gates and on the resistors only, so none of them carries a bias current.
 
-FAST may change while the macro holds a level. OUT then moves by some 15 to 20 mV and returns to within 0.5 mV of its level in under 1 us (mode-change rows below). The held level moves by the difference of the two modes' offsets, doubled by the noise gain of the application. With EN low the clamps hold in either mode and the sleep current does not depend on FAST. FAST must be driven to a rail. Its input buffers, one in caebuf_bias and one in caebuf_output, are Schmitt triggers, so a slow edge switches the macro cleanly once, at a rising threshold near 0.6 VDD and a falling threshold near 0.3 to 0.4 VDD (Characterisation). Near a threshold each buffer draws up to about 6 uA of shoot-through (a scratch deck of the buffer alone at the five corners, schematic), with EN low as well.
+FAST may change while the macro holds a level. OUT then moves by some 15 to 20 mV and returns to within 0.5 mV of its level in under 1 us (mode-change rows below). The held level moves by the difference of the two modes' offsets, doubled by the noise gain of the application. With EN low the clamps hold in either mode and the sleep current does not depend on FAST. The input buffers of FAST, one in caebuf_bias and one in caebuf_output, are Schmitt triggers, so a slow edge switches the macro cleanly once, at a rising threshold near 0.6 VDD and a falling threshold near 0.3 to 0.4 VDD (Characterisation). Near a threshold each buffer draws shoot-through of up to some tens of uA at the fast corners, with EN low as well (DC sweeps of FAST on one buffer alone, schematic, and slow ramps on its extracted layout, scratch decks), so FAST must stay at a rail except while it switches.
 
 The rows of the specification and the model apply to the default mode, FAST low. The model is fitted from block benches with FAST low only, and its rows say nothing of the fast mode. The rows of the fast mode carry limits of the project's own and are listed with the others below.
 

@@ -79,7 +79,7 @@ The cascode-gate diodes run far denser than the cascodes they bias (W/L 1/24 and
 
 W 0.42 um, L 1.6 um balances the two at 37 to 39 mV, under the 50 mV that the default mode keeps. The NMOS side with XMR5B at half of XMR5 keeps 59 mV on the units and 51 mV above the cascodes at the five corners (doc/operating_points_fast.md).
 
-The switches act on gates, which need no strength, so they are minimum devices. A pass switch and the shunt switch beside it take opposite phases, FASTB and FASTI, and both conduct while the buffer turns over, so the buffer must turn over fast however slowly the pin moves. Its first stage is a Schmitt trigger of six devices (series stacks of W 0.42 um and W 2 um at L 0.5 um, feedback devices of W 0.42 um at L 0.5 um and L 1 um). On a 1 ms ramp it switches at 0.97 to 1.22 V rising and 0.45 to 0.81 V falling, turns FASTB over in 2 to 21 ns and draws 5.6 uA at most through the transition, at the five corners and the crossings sf and fs, 1.62 V, -40 C (a scratch deck of the buffer alone, schematic). The same buffer drives the resistor switches in caebuf_output, so both blocks switch at the same levels.
+The switches act on gates, which need no strength, so they are minimum devices. A pass switch and the shunt switch beside it take opposite phases, FASTB and FASTI, and both conduct while the buffer turns over, so the buffer must turn over fast however slowly the pin moves. Its first stage is a Schmitt trigger of six devices (series stacks of W 0.42 um and W 2 um at L 0.5 um, feedback devices of W 0.42 um at L 0.5 um and L 1 um). On a 1 ms ramp it switches at 0.97 to 1.22 V rising and 0.45 to 0.81 V falling, and turns FASTB over in 2 to 21 ns, at the five corners and the crossings sf and fs, 1.62 V, -40 C (a scratch deck of the buffer alone, schematic). The same buffer drives the resistor switches in caebuf_output, so both blocks switch at the same levels.
 
 The nulling resistors and Miller capacitors do not scale. With the output pole doubled and the zero 1 / (Cc (Rz - 1/gm_out)) falling as gm_out rises, the zero lands near the closed-loop pole and leaves a slow doublet in the step. Each nulling resistor is two halves of L 12 um, and in the fast mode a switch (a pfet of W 10 um on the branch from T, an nfet of W 4 um on the branch from VGN) shorts the second half. At tt the two branches read 6.6 and 6.1 kohm with FAST high, against 12.3 and 11.8 kohm with FAST low (the output block's bench deck run with FAST tied high and low, extracted block). Step runs of the schematic at ss_hot in the fast mode gave 0.84 us with the whole resistor, 0.74 us with 2/3 of it, 0.69 us with half and 0.63 us with a third, and a phase margin of 75, 70 and 64 degrees at ff_hot for the last three. Half was kept. The default mode keeps the whole resistor, since half of it there lowers the phase margin at ff_hot from 72 to 62 degrees.
 
