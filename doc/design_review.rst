@@ -433,7 +433,7 @@ The design review of the plan lists, under "Review of the drawn core", six findi
    * - 24
      - The noise stretch row stays unmet at 130.3 nV/rtHz after three recorded attempts.
      - minor
-     - The locked row now carries its three attempts as out_of_reach, and signoff/pending keeps the row with its best figure. ``signoff run signoff/caebuf.toml --release`` passed on the drawn core with the new lock and passes on the drawn macro.
+     - The locked row carried its three attempts as out_of_reach, and ``signoff run signoff/caebuf.toml --release`` passed on the drawn core and the drawn macro with that lock. A later lock withdrew them (Design review of the Caebuf plan, finding 29), so the row is open again, and signoff/pending keeps it with its best figure.
      - locked noise row; signoff/pending
 
 Findings 25 to 28 of the review of the fast mode

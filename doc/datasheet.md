@@ -178,7 +178,7 @@ Every row that is not met, and every part of the macro that is not finished, sta
 <!-- pending: written by tools/datasheet.py -->
 | Item | Reason |
 |---|---|
-| `noise` | stretch row, printed by signoff and gating nothing: best 130.2 nV/rtHz at 10 kHz at tt on the extracted macro against 80 nV/rtHz (130.3 nV/rtHz on the extracted core, 130.2 nV/rtHz on the schematic, 183.4 nV/rtHz before the attempts); three attempts are recorded in Offset and noise, section Attempts; out of reach because the flicker noise of the input halves alone is 102 nV/rtHz and only their gate area, which sets the INN capacitance, lowers it |
+| `noise` | stretch row, printed by signoff and gating nothing: best 130.2 nV/rtHz at 10 kHz at tt on the extracted macro against 80 nV/rtHz (130.3 nV/rtHz on the extracted core, 130.2 nV/rtHz on the schematic, 183.4 nV/rtHz before the attempts); three attempts are recorded in Offset and noise, section Attempts, all with the input halves at the first plan's gate area, where their flicker noise alone is 102 nV/rtHz; the locked limits no longer take the row as out of reach, since the plan now allows INN about four times that gate capacitance (Caebuf architecture, Budgets, Offset and noise), and no attempt at that budget has been made |
 | `antenna` | tool: signoff checks no antenna rules on drawn layouts (its drawn checks list antennas as not checked), so `make antenna`, part of `make test`, stands in: Magic's antennacheck on the flattened extraction of the macro with the kit's antenna rules, failing on any violation or a missing count; tests/test_antenna.py shows it failing a generator nfet whose gate carries 1000 um of metal1. It does not see devices painted by hand rather than placed from the kit's generators, and the macro has none |
 | `fast_headroom` | fast mode, operating points of the schematic (doc/operating_points_fast.md): VDD - V(VABN) is 0.088 V at ss_cold and 0.064 V at fs, 1.62 V, -40 C against the 0.1 V of its window (0.145 V and 0.114 V in the default mode), and XMAN of caebuf_classab is 9 mV into triode at fs, 1.62 V, -40 C; the stack of XD4 on XD3 rises by about two n UT ln 2 at twice the current and XD4 carries the body effect, so the fix lies in caebuf_classab, which the fast mode leaves as drawn; every fast row holds at the five corners (extracted macro) |
 | `saturation_margins` | operating points of the schematic in both modes against the 50 mV aim: in the fast mode the pmos units under a cascode (XMLS 39 mV, XMR3 44 mV) and the devices above one (XM6 37 mV, XM5 45 mV, XMLSC 49 mV) at ss, because VDD - V(T) is held by the class-AB loop and the cascodes' extra Vgs at 2 uA comes out of one or the other (Hand calculations, Fast mode); at the 0.65 V common mode of a follower, outside the 0.9 V of the application, the tail XMT keeps 4 mV at ss_cold in the default mode and is 21 mV into triode in the fast mode; at the crossing sf, 1.62 V, -40 C, XM2B keeps 8 mV at the first instant of a step to 1.15 V in the default mode and is 12 mV into triode in the fast mode (54 mV or more at the five corners in both); the input stage is left as drawn |
